@@ -146,9 +146,38 @@ test step-known {a dip after the step up and a spike after the release, settled 
     step_check step_known.sp [expr {(1.2 - 1.17) * 1000}] [expr {(1.215 - 1.19) * 1000}]
 } -result {0 1 1}
 
-test step-swapped {large excursions ahead of both edges are outside the windows} -body {
-    step_check step_swapped.sp [expr {(1.2 - 1.199) * 1000}] [expr {(1.2005 - 1.199) * 1000}]
+test step-swapped {a large dip ahead of the step up is outside every window} -body {
+    step_check step_swapped.sp [expr {(1.2025 - 1.2) * 1000}] [expr {(1.2005 - 1.199) * 1000}]
 } -result {0 1 1}
+
+test step-ringing {the far swing of a ring counts when it is the larger one} -body {
+    step_check step_ringing.sp [expr {(1.22 - 1.2) * 1000}] [expr {(1.2 - 1.188) * 1000}]
+} -result {0 1 1}
+
+# every value printed under a name, in order
+proc all_values {run name} {
+    set values {}
+    foreach line [split [dict get $run text] \n] {
+        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $line -> value]} {
+            lappend values $value
+        }
+    }
+    return $values
+}
+
+test step-drift {a level still rising 2 mV and falling 1 mV per 100 us before the edges} -body {
+    set run [run_ngspice step_drift.sp]
+    set sizes [all_values $run vout_slope_mv_100us]
+    list [dict get $run code] [within [figure $run up_drift_mv_100us] 2.0 0.01] \
+        [within [figure $run down_drift_mv_100us] -1.0 0.01] [llength $sizes] \
+        [within [lindex $sizes 0] 2.0 0.01] [within [lindex $sizes 1] 1.0 0.01] \
+        [within [figure $run undershoot_mv] 10.7 0.05] [within [figure $run overshoot_mv] 10.35 0.05]
+} -result {0 1 1 2 1 1 1 1}
+
+test step-flat {settled levels give no drift} -body {
+    set run [run_ngspice step_known.sp]
+    lmap value [all_values $run vout_slope_mv_100us] {within $value 0.0 1e-6}
+} -result {1 1}
 
 test step-unequal {an undershoot twice the overshoot keeps the two apart} -body {
     step_check step_unequal.sp [expr {(1.2 - 1.16) * 1000}] [expr {(1.22 - 1.2) * 1000}]
