@@ -40,6 +40,7 @@ rload load_node 0 240
 .meas tran vout_running_v avg v(vout) from=380u to=400u
 .meas tran gate_lost_min_v min v(xdut.gate) from=405u to=500u
 .meas tran gate_drop_lost_v param='supply_absent - gate_lost_min_v'
+.meas tran vout_vcore_return_peak_v max v(vout) from=500u to=650u
 .meas tran vout_restart_peak_v max v(vout) from=700u to=900u
 .meas tran vout_restart_v avg v(vout) from=880u to=900u
 .end

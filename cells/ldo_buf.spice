@@ -1,6 +1,6 @@
 * PMOS super source follower driving the pass gate
 
-.subckt ldo_buf vdd vss x gate isense ibias en_h hi_h0
+.subckt ldo_buf vdd vss x gate isense limit ibias en_h hi_h0
 
 * follower, wide so its Vsg leaves x inside the amplifier's swing
 XM1 n1 x gate gate sg13_hv_pmos w=40u l=0.5u ng=4
@@ -28,6 +28,19 @@ XMui pup isense vss vss sg13_hv_nmos w=8u l=4u ng=1
 
 * local loop compensation, 3 pF
 Xcn n1 vss cap_cmim w=45u l=45u
+
+* clamp on x
+* x may rise only until the pass gate reaches vdd, or after a release it winds up while
+* the pass device is off and the output later sags while it comes back.
+XMcb cref ibias vss vss sg13_hv_nmos w=1u l=4u ng=1   ; 0.5 uA
+XMcr1 cmid cmid vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+XMcr2 cref cref cmid cmid sg13_hv_pmos w=4u l=0.5u ng=1
+XMclamp vss cref x x sg13_hv_pmos w=10u l=0.5u ng=1
+XMcoff cref en_h vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1
+
+* current limit pulls x up, so the follower lifts the gate
+* Pulling the gate itself would meet the shunt, which sinks milliamps to hold it.
+XMlimit x limit vdd vdd sg13_hv_pmos w=2u l=1u ng=1
 
 * disabled: gate to vdd, shunt off
 XMoff gate en_h vdd vdd sg13_hv_pmos w=4u l=0.6u ng=1

@@ -1,6 +1,6 @@
 * Pass device, 1/1000 sense copy and disabled pull-down
 
-.subckt ldo_pass vdd vss gate vout isense en_h
+.subckt ldo_pass vdd vss gate vout isense limit ibias en_h
 
 * wiring estimate
 * The source and drain buses are plain resistors (about 2 mV each at 50 mA), because the
@@ -18,6 +18,18 @@ XMpass drain gate source source sg13_hv_pmos w=1700u l=0.45u ng=1000   ; 50 mA a
 * Pass and sense share one 1.7 um finger. A single narrow sense finger beside wide pass
 * fingers reads about 10 % high from the narrow-width shift.
 XMsense isense gate source source sg13_hv_pmos w=1.7u l=0.45u ng=1   ; K = 1000
+
+* current limit
+* A sense finger of its own, because the amplifier's sense device is held near 60 uA by
+* its clamp. Its current is divided by 220 and compared with 1 uA from the bias, so the
+* limit sits near 110 mA at tt, and limit falls to pull x, and so the pass gate, up.
+XMlsense lsense gate source source sg13_hv_pmos w=1.7u l=0.45u ng=1   ; K = 1000
+XMld lsense lsense vss vss sg13_hv_nmos w=220u l=1u ng=22
+XMlo limit lsense vss vss sg13_hv_nmos w=1u l=1u ng=1
+XMlbn lbias ibias vss vss sg13_hv_nmos w=2u l=4u ng=1
+XMlbp lbias lbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1
+XMlref limit lbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1
+xclimit limit vss cparasitic c=50f
 
 * disabled pull-down
 XMinvp enable_b en_h vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1   ; long L, sees the whole rail

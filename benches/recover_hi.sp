@@ -1,0 +1,32 @@
+Recovery after the high range release, 50 to 0.5 mA
+
+.include ../cells/ldo_top.spice
+.include board.spice
+
+vsupply vdd 0 pwl(0 0 20u {vdd})
+vcore_supply vcore 0 pwl(0 0 20u {vcore})
+ibias_source vdd ibias pwl(0 0 20u 1u)
+vref_source vref_ideal 0 0.6
+rref vref_ideal vref 10k
+ven en_drive 0 pwl(0 0 30u 0 30.001u {vcore})
+ren en_drive en 1k
+vhi1 hi1_drive 0 {vcore}
+rhi1 hi1_drive hi1 1k
+vhi0 hi0_drive 0 {vcore}
+rhi0 hi0_drive hi0 1k
+
+xdut vdd 0 vcore vout vout vref ibias en hi1 hi0 ldo_top
+xcap vout 0 mlcc esr=0.005
+
+* 0.5 mA from enable, 50 mA at 300 us, released at 400 us
+iload vout 0 pwl(0 0 30u 0 31u 0.5m 300u 0.5m 300.1u 50m 400u 50m 400.1u 0.5m)
+
+.tran 20n 1000u
+.meas tran x_peak_v max v(xdut.xcore.x) from=400u to=1000u
+.meas tran recover_v find v(vout) at=600u
+.meas tran settled_v avg v(vout) from=900u to=1000u
+.meas tran settled_start find v(vout) at=900u
+.meas tran settled_end find v(vout) at=1000u
+.meas tran settled_slope_mv_per_ms param='(settled_end - settled_start)*1e4'
+.meas tran recover_error_mv param='abs(recover_v - settled_v)*1000'
+.end

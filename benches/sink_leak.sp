@@ -1,0 +1,34 @@
+Output sink current at the settled 50 uA point, high range
+
+.include ../cells/ldo_top.spice
+.include board.spice
+
+vsupply vdd 0 pwl(0 0 20u {vdd})
+vcore_supply vcore 0 pwl(0 0 20u {vcore})
+ibias_source vdd ibias pwl(0 0 20u 1u)
+vref_source vref_ideal 0 0.6
+rref vref_ideal vref 10k
+ven en_drive 0 pwl(0 0 30u 0 30.001u {vcore})
+ren en_drive en 1k
+vhi1 hi1_drive 0 {vcore}
+rhi1 hi1_drive hi1 1k
+vhi0 hi0_drive 0 {vcore}
+rhi0 hi0_drive hi0 1k
+
+xdut vdd 0 vcore vout vout vref ibias en hi1 hi0 ldo_top
+xcap vout 0 mlcc esr=0.01
+iload vout 0 pwl(0 0 30u 0 31u 50u)
+
+* A second sink sees the regulator's own fb, vout and enable, and its current is read
+* through a meter, because the device inside the top level has no branch to measure.
+bfb fb_copy 0 v=v(xdut.fb)
+ben en_copy 0 v=v(xdut.en_h)
+bvout vout_copy 0 v=v(vout)
+vmeter vout_copy sink_drain 0
+xsink_copy vdd 0 sink_drain fb_copy vref ibias en_copy ldo_sink
+
+.tran 20n 1000u
+.meas tran fb_error_mv avg par('(v(xdut.fb) - v(vref))*1000') from=900u to=1000u
+.meas tran sink_a avg i(vmeter) from=900u to=1000u
+.meas tran sink_ua param='sink_a*1e6'
+.end

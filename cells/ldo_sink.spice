@@ -1,0 +1,31 @@
+* Output sink with its own threshold, 20 mV above vref at fb
+
+.subckt ldo_sink vdd vss vout fb vref ibias en_h
+
+* tail, 1 uA from the bias diode
+XMbn pbias ibias vss vss sg13_hv_nmos w=2u l=4u ng=1
+XMbp pbias pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1
+XMtail tail pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1
+
+* threshold
+* At the trip point each side carries half the tail, so the offset is 0.5 uA times
+* this resistor and follows neither temperature nor the devices' threshold.
+XMa ndiode fb tail tail sg13_hv_pmos w=10u l=4u ng=1
+xoffset tail offset vss rppd w=1u l=154u   ; 40 kOhm, 20 mV at 0.5 uA
+XMb trip vref offset offset sg13_hv_pmos w=10u l=4u ng=1
+
+* comparison, trip rises once fb passes the threshold
+XMnd ndiode ndiode vss vss sg13_hv_nmos w=4u l=4u ng=1
+XMno trip ndiode vss vss sg13_hv_nmos w=4u l=4u ng=1
+
+* sink, milliamps with trip near 1.5 V, off with trip at ground
+XMsink vout trip vss vss sg13_hv_nmos w=40u l=0.5u ng=4
+
+* disabled: trip to ground
+XMinvp en_hb en_h vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1
+XMinvn en_hb en_h vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+XMoff trip en_hb vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+
+* estimated wire loads
+Xwt trip vss cparasitic c=20f
+.ends
