@@ -3,7 +3,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: test signoff func plots clean
+.PHONY: test signoff func plots crossings clean
 
 # measurement scripts against signals with known answers
 test:
@@ -23,6 +23,10 @@ func:
 # Bode plots in both ranges and the tt load step, written to doc/plots
 plots:
 	tclsh scripts/plots.tcl all
+
+# each block's shortest bench at the crossings beyond the five corners, outside CI
+crossings:
+	signoff sim signoff/sweeps/crossings.toml func detector short ls_cross --out build/sweeps/crossings
 
 clean:
 	rm -rf build

@@ -24,18 +24,19 @@ xdut vdd 0 vcore vout vout vref ibias en hi1 hi0 ldo_top
 xcap vout 0 mlcc esr=0.01
 iload vout 0 pwl(0 0 30u 0 31u 50u)
 
-* The supply current includes ibias, which the bench draws from vdd. Each window's
-* slope of vout is printed, since a drifting output would put its capacitor's current
-* into the figure.
+* The supply current includes ibias, which the bench draws from vdd. While the
+* start-up overshoot is still draining, the capacitor carries part of the load, so its
+* current (1 uF times the mean slope of vout) is added back. The slope is printed too,
+* because a figure read on a moving output is only as good as that correction.
 .tran 20n 1000u
 .meas tran supply_hi avg i(vsupply) from=450u to=500u
 .meas tran supply_lo avg i(vsupply) from=950u to=1000u
-.meas tran iq_hi_ua param='(-supply_hi - 50u)*1e6'
-.meas tran iq_lo_ua param='(-supply_lo - 50u)*1e6'
 .meas tran early_hi avg v(vout) from=450u to=475u
 .meas tran late_hi avg v(vout) from=475u to=500u
 .meas tran early_lo avg v(vout) from=950u to=975u
 .meas tran late_lo avg v(vout) from=975u to=1000u
+.meas tran iq_hi_ua param='(-supply_hi - 50u - 1u*(late_hi - early_hi)/25u)*1e6'
+.meas tran iq_lo_ua param='(-supply_lo - 50u - 1u*(late_lo - early_lo)/25u)*1e6'
 .meas tran vout_slope_mv_100us param='abs(late_hi - early_hi)*1e4/2.5'
 .meas tran vout_slope_mv_100us param='abs(late_lo - early_lo)*1e4/2.5'
 .end

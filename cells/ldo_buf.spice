@@ -1,6 +1,6 @@
 * PMOS super source follower driving the pass gate
 
-.subckt ldo_buf vdd vss x gate isense limit ibias en_h hi_h0
+.subckt ldo_buf vdd vss x gate itrack limit ibias en_h hi_h0
 
 * follower, wide so its Vsg leaves x inside the amplifier's swing
 XM1 n1 x gate gate sg13_hv_pmos w=40u l=0.5u ng=4
@@ -16,7 +16,7 @@ XM2 gate n1 vss vss sg13_hv_nmos w=10u l=0.5u ng=1
 XMns n1 ibias vss vss sg13_hv_nmos w=4u l=4u ng=1
 XMnh n1 ibias nnh vss sg13_hv_nmos w=12u l=4u ng=1
 XMnhen nnh hi_h0 vss vss sg13_hv_nmos w=2u l=0.6u ng=1
-XMni n1 isense vss vss sg13_hv_nmos w=8u l=4u ng=1
+XMni n1 itrack vss vss sg13_hv_nmos w=8u l=4u ng=1
 
 * pull-up source, 1 uA above the follower's current, which the shunt carries
 XMpd pup pup vdd vdd sg13_hv_pmos w=20u l=1u ng=2
@@ -24,7 +24,7 @@ XMpo gate pup vdd vdd sg13_hv_pmos w=20u l=1u ng=2
 XMus pup ibias vss vss sg13_hv_nmos w=6u l=4u ng=1
 XMuh pup ibias nuh vss sg13_hv_nmos w=12u l=4u ng=1
 XMuhen nuh hi_h0 vss vss sg13_hv_nmos w=2u l=0.6u ng=1
-XMui pup isense vss vss sg13_hv_nmos w=8u l=4u ng=1
+XMui pup itrack vss vss sg13_hv_nmos w=8u l=4u ng=1
 
 * local loop compensation, 3 pF
 Xcn n1 vss cap_cmim w=45u l=45u

@@ -18,8 +18,9 @@ XMbd balance_gate balance_gate vss vss sg13_hv_nmos w=20u l=1u ng=2
 XMbal fold balance_gate vss vss sg13_hv_nmos w=10u l=4u ng=1
 
 * bias, 9.6 uA into the stage and 2.4 uA into its copy, the same in both ranges
-* The sinks see a 32nd of it. Their mismatch is input offset, so their standing
-* current stays small, while the stage needs the current for its bandwidth. A range
+* The sinks are sized for a 32nd of it, but their 4 um length against the stage's 1 um
+* gives 0.65 uA each at tt. Their mismatch is input offset, so their standing current
+* must stay small, while the stage needs the current for its bandwidth. A range
 * leg here kicked the stage's output when it switched, by 130 to 175 mV at vout.
 XMpd pdet pdet vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 XMpt spike_gate pdet vdd vdd sg13_hv_pmos w=8u l=4u ng=1

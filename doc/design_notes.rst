@@ -135,7 +135,23 @@ Attempts on the static-error rows, each a full mismatch run of ``dc`` at tt:
 2. Mirror, boost and detector resized, sinks at 25 uA full load: sigma 18 to 26 mV,
    59 of 150 outside.
 3. Sinks at 10 uA full load, tail share raised: sigma 8 to 20 mV, 15 of 150 outside
-   (1.1654 to 1.2337 V).
+   (1.1654 to 1.2337 V). The CI run of that landing gave 19 of 148 outside (1.1637 to
+   1.2337 V, two samples gave no value).
+4. Detector and balance sinks at 4u/10u in place of 10u/4u (0.12 uA in a bench of the
+   sink alone, 0.66 uA before, with the same area so the same sigma of Vt) and Rf five
+   times longer, so gm Rf Cf holds, with a 40 by 40 um cmim on ibias. This was run on a
+   scratch branch only, as plain ngspice runs of the dc deck at tt, 3.0 V, nominal and
+   with the seed of the worst sample of attempt 3. The 5 mA and 50 mA points moved to
+   1.1995 V in both, and the worst sample went from 36 mV low to about 0 mV. The first
+   point (high range, 50 uA, 550 us after start-up) rose to 1.2768 V nominal and
+   1.2968 V in that sample, because the start-up overshoot was no longer discharged.
+   Whether the ibias capacitor or the slower detector causes it was not isolated. The
+   change was not taken, and no 30-sample run, phase margin or step run was made on it.
+
+The kit's mismatch coefficients for the budget are in the HV mismatch library of its
+ngspice models: sigma of Vt is 7 mV um over the square root of W L for the HV NMOS and
+4.5 mV um for the HV PMOS, with 0.5 and 0.4 % um for the current factor. The budget table
+by device group is not made yet.
 
 Benches and measurement
 -----------------------
@@ -177,3 +193,60 @@ sequence benches use 3 to 5 us edges.
 **Sense device.** A 1.8 um sense finger beside 10 um pass fingers read 10 to 18 % high
 from the narrow-width shift. The pass device is now built from the same 1.7 um finger as
 the sense device.
+
+Large signal and settling
+-------------------------
+
+Entries from the second cut. Runs named with a corner are ``signoff sim`` runs of the
+schematic on the commit that introduced the change, unless a scratch branch is named.
+
+**Step figures read in one direction.** The undershoot was read only below the level
+before the step up and the overshoot only above the level before the release, so a ring
+that swung further the other way was missed, and the level itself could still be moving.
+``benches/step.inc`` now takes the worst deviation either way after each edge and prints
+the slope of vout over the 20 us before it. The same slope is printed for each static
+point of ``dc`` and each window of ``iq``, and rows beside the locked ones hold it under
+0.1 mV per 100 us. Those rows are missed and listed: the 50 uA points of ``dc`` drift
+by up to 5.2 mV per 100 us, and the low range step at ss_hot starts on a drift of 4.3 mV
+per 100 us, which is the 50 uA load draining an overshoot that lies below the output
+sink's threshold. The quiescent bench was first changed to read its windows without a
+correction, and in the CI run of that change the high range read -3.9 uA at tt, because
+the capacitor still carried part of the load. It keeps the correction for the
+capacitor's current (1 uF times the slope) until the windows settle.
+
+**Output sink.** ``ldo_sink`` compares fb with vref through a PMOS pair whose vref side has
+40 kOhm of rppd in its source. At the trip point each side carries half of the 1 uA tail,
+so the threshold is 20 mV at fb, set by a resistor and the bench current rather than by
+device thresholds or temperature. Above it the sink on vout draws milliamps. At tt it
+cut the restart peak of the ``sequence`` case from 1.3718 V to 1.1971 V, together with the
+current limit. Below the threshold (about 1.24 V at the output) only the load discharges
+the output, so start-up at 50 uA is still 12.2 mV from its settled level after 200 us at
+tt and 36.7 mV at ss_hot, and ``recover_start`` is listed.
+
+**Windup of x.** After a release x rose to 2.71 V at ff_hot with the pass device off, and
+the output sagged while it came back. A PMOS clamp in ``ldo_buf`` now stops x about one
+Vsg below vdd, where the follower already holds the pass gate at vdd.
+
+**Current limit read ten times low.** The limit's sense diode was first written as
+w=10u with ng=10, taking w as the width of one finger, where the kit's w is the total.
+The short gave 4.85 mA at tt. At a ratio of 1 to 100 it gave 44.5 mA, so the diode is now
+220 um in 22 fingers, which gave 112.5 mA at tt and 125.9 mA at ss_hot with the output
+held at 0 V through 0.1 Ohm.
+
+**The limit cannot pull the pass gate itself.** The follower's shunt device sinks
+milliamps to hold the gate at x plus one Vsg, so a pull-up on the gate would have to beat
+it. The limit pulls x up instead, and the follower lifts the gate. This needed a
+``limit`` port through ``ldo_core``.
+
+**Tracking lags a load edge.** Holding the tracking at its 0.5 mA value with 50 mA in the
+pass device gave 23.9 degrees at ss_cold, 5 mOhm. Held one share at a time, the
+buffer's gave 47 degrees, the tail's 52.5 and the folding sinks' a railed amplifier,
+because the pair's full-load tail then exceeds what the sinks carry. A split tracking was
+built on a scratch branch: a node for the folding sinks and buffer that rises fast
+(a comparator against 0.8 of the replica current and a follower that charges the filter
+with up to ten times it) and falls through the filter, and a separate filtered node for
+the tail that follows the load both ways. With the lagging node held, it gave 52.4 and
+69.5 degrees at ss_cold (5 and 50 mOhm), and after the step up at ss_cold the pass gate
+rang for about 1.5 cycles in place of 3. It was run at ss_cold only and is not taken
+yet.
+

@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working
-cases through it by hand. A second review of the plan added R13 to R16. Each finding is
+cases through it by hand. A second review of the plan added R13 to R16. The first cut was
+then read and run at its corners, which gave R17 to R23. The plan's changes for them were
+reviewed once more (C1 to C5 in the plan's review), and those findings are folded into
+R17, R18, R19 and R21 as noted there. Each finding is
 below with its fix and the run that covers it. Runs named ``ldo``, ``review`` and
 ``ls_cross`` are the configurations in signoff/.
 
@@ -114,3 +117,72 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
      - dc prints vout_v at 50 uA and 5 mA with hi = 00 too, in the corner, line and
        mismatch runs.
      - ``ldo`` vout_static, vout_static_mc
+   * - R17
+     - Offset from the detector's standing sinks and the PMOS mirror: 0.65 uA in the
+       detector and balance sinks (written as 0.3 uA) against 2 to 2.5 uS of input gm at
+       50 uA, about 22 mV of output sigma from the detector and 7.7 mV from the mirror,
+       and a load regulation of the wrong sign. Includes C2 (output sigma at most
+       4.5 mV at every load).
+     - serious
+     - Open. A version with the detector sinks at 4u/10u (0.12 uA, the same area) and Rf
+       five times longer was run on a scratch branch (design notes). It took the
+       5 mA and 50 mA points to within 0.1 mV of each other but left the start-up
+       overshoot at 50 uA undischarged, so it was not taken. The mismatch budget and the
+       200-sample run are not made yet.
+     - ``ldo`` vout_static_mc (listed in signoff/pending)
+   * - R18
+     - Nothing pulls the output down after a light-load overshoot, x winds up after a
+       release, and the start-up overshoot at ss_hot is left at 1.247 V. Includes C3
+       (a threshold of its own, not the slew boost's).
+     - serious
+     - ldo_sink: a PMOS comparator whose threshold is 0.5 uA times 40 kOhm of rppd
+       (20 mV at fb) drives an NMOS sink on vout. A clamp on x in ldo_buf stops it about
+       one Vsg below vdd. Recovery after the high range release is met (0.16 mV at
+       worst). Recovery after start-up (8 to 37 mV) and after the low range release (up
+       to 10 mV at ss_hot) is not, because below the threshold only the load discharges
+       the output (CI run of commit 1cdc848).
+     - ``review`` recover_start, recover_hi, recover_lo at every corner; sink_settled
+       over 30 samples at ss_cold and ff_cold
+   * - R19
+     - Re-enable throws the output to 1.31 to 1.43 V; vcore return, inrush and a short
+       are unbounded. Includes C4 (a sense finger of its own) and C5 (blanking waits for
+       the bias).
+     - serious
+     - A current limit with a sense finger of its own in ldo_pass (1/1000, divided by
+       220 against 1 uA) pulls x up, so the follower lifts the pass gate: 75 to 131 mA
+       into a short, and a restart peak of 1.1971 V at tt, but 1.3368 V at ss_hot and an
+       inrush of 223 mA at ff_hot (CI run of commit 1cdc848). The detector's blanking at
+       enable is not built yet.
+     - ``review`` sequence_restart_peak, sequence_vcore_return_peak, short_current,
+       inrush at every corner
+   * - R20
+     - Static, step and quiescent figures read from windows where the output still
+       moves, and the step figures judge one direction only.
+     - serious
+     - Every window prints the slope of vout from the means of its two halves, the step
+       figures are the worst deviation either way from the level settled before the
+       edge. The windows still drift at light load, so the quiescent figure keeps its
+       C dV/dt correction and the slope rows are listed.
+     - ``ldo`` settled_dc, settled_step_hi, settled_step_lo, settled_iq (rows beside the
+       figures they guard, on the same runs); tests/test_measures.tcl
+   * - R21
+     - The tracking lags a load edge by about 5 us, so the pass gate rings at ss_cold
+       after the step up, and after a release z1 sits above the crossover. Includes C1
+       (the tail follows the load both ways).
+     - serious
+     - Open. A split tracking (a fast-attack node for the folding sinks and buffer, a
+       separate node for the tail) and a probe option that holds the tracking nodes
+       were built on a scratch branch and run at ss_cold only (design notes).
+     - not yet; listed in signoff/pending
+   * - R22
+     - A range change kicks ibias and the detector's gate (28.7 mV at ss_cold).
+     - minor
+     - Open. A 40 by 40 um cmim on ibias is part of the scratch branch of R17.
+     - ``ldo`` range (stretch)
+   * - R23
+     - Comments and notes disagree with the simulation.
+     - minor
+     - Partly mended (the README's step level and wording). The operating-point table
+       (make op) is not made yet.
+     - listed in signoff/pending
+

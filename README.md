@@ -10,9 +10,10 @@ amplifier and buffer slew hard through a load step and idle at low quiescent cur
 Two pins select the range: the low range covers 50 uA to 5 mA, the high range 50 uA to
 50 mA.
 
-This is the first transistor cut. Every analog block is a hand-written SPICE subcircuit
-and every figure below comes from the schematic. The drawn core, the real-number model,
-the range controller and its flow are not built yet (see Open items).
+This is the second transistor cut. Every analog block is a hand-written SPICE subcircuit
+and every figure below comes from the schematic. It adds an output sink, a clamp on x
+and a current limit to the first cut. The drawn core, the real-number model, the range
+controller and its flow are not built yet (see Open items).
 
 ## Block diagram
 
@@ -67,43 +68,54 @@ while the tracking stays well below the crossover. A slew boost steps in beyond 
 are pulled to vdd, the tracking filter is emptied and an NMOS pulls vout down. The level
 shifters force every output low while vcore is absent.
 
+Three paths act only outside the settled window. ldo_sink compares fb with vref through
+a PMOS pair with 40 kOhm of rppd in the source of its vref side, so it trips 20 mV above
+the settled point at fb (0.5 uA times 40 kOhm) and then sinks milliamps from vout. A
+PMOS clamp stops x about one Vsg below vdd, so x does not wind up while the pass device
+is off. A second 1/1000 sense finger of the pass device is compared with 220 times the
+bias current, and past about 110 mA it pulls x up, so the follower lifts the pass gate.
+
 ## Results
 
 All figures are from the transistor schematic with estimated wire loads, over the five
 corners of the specification (tt; ss at -40 and 125 C and 3.0 V; ff at -40 and 125 C and
-3.6 V). They come from `signoff run signoff/ldo.toml` on commit 7e5b8ea in the session
-that built the first cut. Three changes came after that run: the high-range tail leg was
-cut from 140 to 35 nA, the buffer's stability run settles for 2 ms instead of 1 ms, the
-quiescent bench takes the capacitor's share of the load out, and the sense link is
-1 kOhm. Their rows were checked again with `signoff sim` at the points named, and those
-figures are marked (sim). The CI run of the landing is the one that signs them.
+3.6 V). They come from `bash .ci/run` on a clean clone of commit 1cdc848 with an empty
+HOME. Two changes came after that run: the quiescent bench adds the capacitor's current
+back (without it the high range read -3.9 uA while the start-up overshoot drained), and
+comments and docs. The quiescent figures below are from `signoff sim signoff/ldo.toml iq
+--corner tt` on the changed bench and are marked (sim). The landing's own CI signs them.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| High range undershoot, 0.5 to 50 mA | 40 mV | 12.4 to 14.2 mV | 29.3 mV | ff_hot, 50 mOhm | met |
-| High range overshoot | 40 mV | 15.7 to 16.2 mV | 22.0 mV | ss_hot, 5 mOhm | met |
-| Low range undershoot, 50 uA to 5 mA | 30 mV | 6.3 mV | 29.6 mV | ss_hot, 5 mOhm | met |
-| Low range overshoot | 30 mV | 5.3 mV | 8.4 mV | ff_hot, 5 mOhm | met |
-| High range phase margin | 45 deg | 56.0 deg | 46.9 deg (sim) | ff_hot, 50 uA | met after the tail change (38.9 deg before) |
-| Low range phase margin | 45 deg | 67.9 deg | 52.0 deg | ff_hot, 50 uA | met |
-| Buffer local loop phase margin | 45 deg | 64 to 78 deg (sim) | 59.1 deg | ss_hot, 50 mA | met; ss_hot at 50 uA ran only with the 2 ms settle (80.9 deg, sim) |
-| Supply rejection, 100 kHz, 50 mA | 26 dB | 46.1 dB | 42.2 dB | ss_hot | met |
-| High range quiescent current | 200 uA | 42.5 uA (sim) | | tt | met |
-| Low range quiescent current | 40 uA | 30.4 uA (sim) | | tt | met after the bench correction (51.2 uA before, while the output was still drifting) |
-| Static output, line, load, corners | 1.2 V, 2 % | 1.1851 to 1.1989 V | 1.2492 V | ss_hot, 3.0 V, 50 uA | unmet, listed |
-| Static output, 30 mismatch samples | 1.2 V, 2 % | 1.1654 to 1.2337 V | 15 of 150 outside | tt | unmet, listed |
-| Regulates after power-up, 5 mA | 1.2 V, 2 % | 1.1972 V | 1.1971 V | ff_hot | met |
-| Range change under 5 mA (stretch) | 30 mV | 15.5 mV | 26.7 mV | ss_cold | met |
+| High range undershoot, 0.5 to 50 mA | 40 mV | 12.6 to 14.2 mV | 30.4 mV | ff_hot, 50 mOhm | met |
+| High range overshoot | 40 mV | 16.0 to 16.5 mV | 22.5 mV | ss_hot, 5 mOhm | met |
+| Low range undershoot, 50 uA to 5 mA | 30 mV | 13.5 mV | 23.0 mV | ff_hot, 50 mOhm | met |
+| Low range overshoot | 30 mV | 5.4 mV | 9.4 mV | ff_hot, 5 mOhm | met |
+| High range phase margin | 45 deg | 64.5 deg | 49.8 deg | ss_cold, 50 mA, 5 mOhm | met |
+| Low range phase margin | 45 deg | 67.9 deg | 65.0 deg | ff_cold, 50 uA, 5 mOhm | met |
+| Buffer local loop phase margin | 45 deg | 65.9 deg | 62.5 deg | ss_cold, 50 mA | met |
+| Supply rejection, 100 kHz, 50 mA | 26 dB | 45.9 dB | 42.0 dB | ss_hot | met |
+| High range quiescent current | 200 uA | 46.7 uA (sim) | | tt | met |
+| Low range quiescent current | 40 uA | 34.0 uA (sim) | | tt | met |
+| Static output, line, load, corners | 1.2 V, 2 % | 1.1885 to 1.1990 V | 1.2292 V | ss_hot, 3.0 V | unmet, listed (1 of 50 outside) |
+| Static output, 30 mismatch samples | 1.2 V, 2 % | 1.174 to 1.2321 V | 7 of 150 outside | tt | unmet, listed |
+| Regulates after power-up, 5 mA | 1.2 V, 2 % | 1.1970 V | 1.1968 V | ss_hot | met |
+| Range change under 5 mA (stretch) | 30 mV | 14.5 mV | 25.0 mV | ss_cold | met |
 
-The high-range load step at tt is below. The step is made 270 us after enable, before the
-light-load start-up has quite settled, so the undershoot is read from the 1.193 V level of
-that moment. Note also the slow return after the release, when the pass device is off and
-only the 0.5 mA load discharges the capacitor.
+The step figures are now the worst deviation either way after each edge, from the level
+settled before it, and every static, step and quiescent window prints the slope of vout.
+Those slopes are still up to 5.2 mV per 100 us at the 50 uA points, because an overshoot
+below the sink's threshold drains only through the load, so the slope rows are listed.
+
+The high-range load step at tt is below, from the first cut. The step is made 270 us
+after enable, and the undershoot is read from the settled 0.5 mA level (1.1904 V at tt).
+Note also the slow return after the release, when the pass device is off and only the
+0.5 mA load discharges the capacitor.
 
 ![High range load step at tt](doc/plots/load_step_tt.png)
 
 Loop gain at tt, 5 mOhm, broken at vsense by a Tian probe (generated by
-`tclsh scripts/plots.tcl all` from `signoff sim` runs):
+`tclsh scripts/plots.tcl all` from `signoff sim` runs of the first cut):
 
 ![High range loop gain](doc/plots/bode_high.png)
 ![Low range loop gain](doc/plots/bode_low.png)
@@ -130,9 +142,15 @@ make test        # the measurement tests, as CI runs them
 ```
 
 `bash .ci/run` installs the packages, runs `make test`, runs `signoff run` on every
-configuration in signoff/ and prints signoff/pending. On a clean clone of this cut
-with an empty HOME, on 8 cores, .ci/run took 1220 s after the package install (aim 1800 s)
-and ended with SIGNOFF OPEN for ldo and review and SIGNOFF PASS for ls_cross.
+configuration in signoff/ and prints signoff/pending. On a clean clone of commit 1cdc848
+with an empty HOME, on 8 cores, .ci/run took 2220 s after the package install, over the
+1800 s aim: ldo took 948 s and review 1228 s, most of it the 60 mismatch runs of the
+output sink's settled current. That run ended with SIGNOFF FAIL for ldo and review,
+because four missed rows were not listed yet (settled_step_hi, settled_iq, recover_lo)
+and the sink's current of about 1 pA was read as a missing unit prefix. Those rows are
+now listed in signoff/pending with the run's figures, and the sink bench says that its
+figure is printed in uA as read; ls_cross passed. `make crossings` runs the blocks'
+shortest benches at the crossings beyond the five corners, outside CI.
 
 ## Files
 
@@ -147,8 +165,10 @@ and ended with SIGNOFF OPEN for ldo and review and SIGNOFF PASS for ls_cross.
 
 ## Open items
 
-Everything in signoff/pending: the two static-error rows, the drawn core and its rule
+Everything in signoff/pending: the static-error rows and the settled-slope rows, the
+review's restart peak at ss_hot, the recovery after start-up and after the low range
+release, the inrush at ff, the detector-sign mark, the offset budget, the detector's
+blanking, the tracking change with its held stability runs, the bias decoupling, the
+operating-point table, the layout margins and crossings, the drawn core and its rule
 checks, the real-number model, the range controller with its bench and flow, the planted
-faults for the model, the layout and the logic, and the datasheet. The review's restart
-case (output peaks at 1.31 to 1.43 V when enable returns while the output is still
-charged) and the detector-sign case's 100 mV mark are open too.
+faults for the model, the layout and the logic, and the datasheet.
