@@ -3,7 +3,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: test signoff func plots crossings clean
+.PHONY: test signoff func plots crossings mc200 clean
 
 # measurement scripts against signals with known answers
 test:
@@ -27,6 +27,10 @@ plots:
 # each block's shortest bench at the crossings beyond the five corners, outside CI
 crossings:
 	signoff sim signoff/sweeps/crossings.toml func detector short ls_cross --out build/sweeps/crossings
+
+# static output over 200 mismatch samples at tt, outside CI
+mc200:
+	signoff sim signoff/ldo.toml dc --corner tt --samples 200 --out build/sweeps/mc200
 
 clean:
 	rm -rf build

@@ -250,3 +250,101 @@ the tail that follows the load both ways. With the lagging node held, it gave 52
 rang for about 1.5 cycles in place of 3. It was run at ss_cold only and is not taken
 yet.
 
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings of the specification's ranges
+that the five corners leave out, by ``make crossings`` (``signoff sim`` of
+signoff/sweeps/crossings.toml on commit 21cab0b, schematic). vcore is 1.08 V with ss, sf
+and fs and 1.32 V with ff. The columns are the output at 5 mA after power-up (``func``),
+the rise of x for a 30 mV step of vsense with the loop open (``detector``), the current
+into a 0.1 Ohm short (``short``), and the shifters' outputs that follow both edges and
+their static current (``ls_cross``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supply, temperature, passives
+     - vout (V)
+     - x rise (mV)
+     - Short (mA)
+     - Flips
+     - Shifters (uA)
+   * - ss_3v6_cold
+     - ss, 3.6 V, -40 C, wcs
+     - 1.1975
+     - 708
+     - 80.3
+     - 3
+     - 0.144
+   * - ss_3v6_hot
+     - ss, 3.6 V, 125 C, wcs
+     - 1.1969
+     - 616
+     - 158.0
+     - 3
+     - 0.086
+   * - ff_3v0_cold
+     - ff, 3.0 V, -40 C, bcs
+     - 1.1973
+     - 629
+     - 73.8
+     - 3
+     - 0.113
+   * - ff_3v0_hot
+     - ff, 3.0 V, 125 C, bcs
+     - 1.1968
+     - 72.2
+     - 158.2
+     - 3
+     - 0.068
+   * - sf_cold
+     - sf, 3.6 V, -40 C, typ
+     - 1.1975
+     - 682
+     - 77.0
+     - 3
+     - 0.161
+   * - sf_hot
+     - sf, 3.0 V, 125 C, typ
+     - 1.1968
+     - 64.8
+     - 161.4
+     - 3
+     - 0.065
+   * - fs_cold
+     - fs, 3.0 V, -40 C, typ
+     - 1.1974
+     - 673
+     - 91.0
+     - 3
+     - 0.100
+   * - fs_hot
+     - fs, 3.6 V, 125 C, typ
+     - 1.1969
+     - 626
+     - 154.0
+     - 3
+     - 0.090
+   * - ss_bcs_hot
+     - ss, 3.0 V, 125 C, bcs
+     - 1.1968
+     - 63.2
+     - 125.9
+     - 3
+     - 0.057
+   * - ff_wcs_cold
+     - ff, 3.6 V, -40 C, wcs
+     - 1.1975
+     - 737
+     - 80.5
+     - 3
+     - 0.166
+
+Every block works at every crossing, and every figure meets its row except the
+detector's 100 mV mark, which is missed at ff_3v0_hot, sf_hot and ss_bcs_hot (63 to
+72 mV) as it is at ss_hot among the five corners. The sign is right everywhere. The hot
+cases with a weak output stage rise about a tenth as far as the others, which is listed
+with the detector-sign row. The layout margins (10 % on every step row and 5 degrees on
+every phase-margin row) were not part of this run.
