@@ -20,7 +20,7 @@ controller and its flow are not built yet (see Open items).
 ```
  vref ──────────────► ┌──────────┐ x  ┌──────────┐ gate ┌──────────┐ vout
                  fb ─►│  ldo_ea  │───►│ ldo_buf  │─────►│ ldo_pass │──┬──► 1 uF + ESR
-                      │ folded   │    │ PMOS SSF │      │ hv PMOS  │  │ 5 kOhm rppd link
+                      │ folded   │    │ PMOS SSF │      │ hv PMOS  │  │ 1 kOhm rppd link
    itrack (filtered)  │ cascode  │◄───┤ tracked  │      │ 1/1000   │  │
    sense current ────►│ + boost  │    └──────────┘      │ sense    │  ▼
                       └──▲───▲───┘                      └────┬─────┘  vsense (Kelvin)
