@@ -21,12 +21,8 @@ xcap vout 0 mlcc esr=0.005
 * 0.5 mA from enable, 50 mA at 300 us, released at 400 us
 iload vout 0 pwl(0 0 30u 0 31u 0.5m 300u 0.5m 300.1u 50m 400u 50m 400.1u 0.5m)
 
-.tran 20n 1000u
+.param t_check=600u t_end=1000u
+.tran 20n {t_end}
 .meas tran x_peak_v max v(xdut.xcore.x) from=400u to=1000u
-.meas tran recover_v find v(vout) at=600u
-.meas tran settled_v avg v(vout) from=900u to=1000u
-.meas tran settled_start find v(vout) at=900u
-.meas tran settled_end find v(vout) at=1000u
-.meas tran settled_slope_mv_per_ms param='(settled_end - settled_start)*1e4'
-.meas tran recover_error_mv param='abs(recover_v - settled_v)*1000'
+.include recover.inc
 .end

@@ -21,13 +21,9 @@ xcap vout 0 mlcc esr=0.005
 * 5 mA from enable, released to 50 uA at 300 us
 iload vout 0 pwl(0 0 30u 0 31u 5m 300u 5m 300.1u 50u)
 
-.tran 20n 1000u
+.param t_check=500u t_end=1000u
+.tran 20n {t_end}
 .meas tran release_peak_v max v(vout) from=300u to=1000u
 .meas tran x_peak_v max v(xdut.xcore.x) from=300u to=1000u
-.meas tran recover_v find v(vout) at=500u
-.meas tran settled_v avg v(vout) from=900u to=1000u
-.meas tran settled_start find v(vout) at=900u
-.meas tran settled_end find v(vout) at=1000u
-.meas tran settled_slope_mv_per_ms param='(settled_end - settled_start)*1e4'
-.meas tran recover_error_mv param='abs(recover_v - settled_v)*1000'
+.include recover.inc
 .end

@@ -19,14 +19,10 @@ xdut vdd 0 vcore vout vout vref ibias en hi1 hi0 ldo_top
 xcap vout 0 mlcc esr=0.01
 iload vout 0 pwl(0 0 30u 0 31u 50u)
 
-.tran 20n 1000u
+.param t_check=230u t_end=1000u
+.tran 20n {t_end}
 .meas tran inrush_peak_a max par('-i(vsupply)') from=30u to=130u
 .meas tran inrush_ma param='inrush_peak_a*1000'
 .meas tran start_peak_v max v(vout) from=30u to=1000u
-.meas tran recover_v find v(vout) at=230u
-.meas tran settled_v avg v(vout) from=900u to=1000u
-.meas tran settled_start find v(vout) at=900u
-.meas tran settled_end find v(vout) at=1000u
-.meas tran settled_slope_mv_per_ms param='(settled_end - settled_start)*1e4'
-.meas tran recover_error_mv param='abs(recover_v - settled_v)*1000'
+.include recover.inc
 .end

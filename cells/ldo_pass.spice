@@ -22,7 +22,7 @@ XMsense isense gate source source sg13_hv_pmos w=1.7u l=0.45u ng=1   ; K = 1000
 * current limit
 * A sense finger of its own, because the amplifier's sense device is held near 60 uA by
 * its clamp. Its current is divided by 220 and compared with 1 uA from the bias, so the
-* limit sits near 110 mA at tt, and limit falls to pull x, and so the pass gate, up.
+* limit sits at 112 mA at tt, and limit falls to pull x, and so the pass gate, up.
 XMlsense lsense gate source source sg13_hv_pmos w=1.7u l=0.45u ng=1   ; K = 1000
 XMld lsense lsense vss vss sg13_hv_nmos w=220u l=1u ng=22
 XMlo limit lsense vss vss sg13_hv_nmos w=1u l=1u ng=1

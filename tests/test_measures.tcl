@@ -191,6 +191,27 @@ test step-no-vout {a deck without vout gives no figures and an ngspice error} -b
         [regexp -line {failed!\s*$} [dict get $run text]]
 } -result {0 0 1 1}
 
+# recovery
+
+test recover-known {6 mV above a flat level at the check time} -body {
+    set run [run_ngspice recover_known.sp]
+    list [dict get $run code] [within [figure $run recover_error_mv] 6.0 0.01] \
+        [within [figure $run settled_slope_mv_per_ms] 0.0 1e-6]
+} -result {0 1 1}
+
+test recover-drift {3 mV below a level that still rises 2 mV per ms} -body {
+    set run [run_ngspice recover_drift.sp]
+    list [dict get $run code] [within [figure $run recover_error_mv] 3.0 0.01] \
+        [within [figure $run settled_slope_mv_per_ms] 2.0 0.01]
+} -result {0 1 1}
+
+test recover-no-vout {a deck without vout gives no figures and an ngspice error} -body {
+    set run [run_ngspice recover_no_vout.sp]
+    list [dict exists [dict get $run figures] recover_error_mv] \
+        [regexp -line {^Error: no such vector as v\(vout\)} [dict get $run text]] \
+        [regexp -line {recover_v find v\(vout\).*failed!\s*$} [dict get $run text]]
+} -result {0 1 1}
+
 # supply tone
 
 set pi [expr {acos(-1.0)}]
