@@ -3,12 +3,13 @@
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: test signoff func plots crossings mc200 clean
+.PHONY: test signoff func plots crossings mc200 op clean
 
 # measurement scripts against signals with known answers
 test:
 	tclsh tests/test_tian.tcl
 	tclsh tests/test_measures.tcl
+	tclsh tests/test_op.tcl
 
 # every configuration, whole
 signoff:
@@ -31,6 +32,11 @@ crossings:
 # static output over 200 mismatch samples at tt, outside CI
 mc200:
 	signoff sim signoff/ldo.toml dc --corner tt --samples 200 --out build/sweeps/mc200
+
+# operating point of every core device at tt, ss_cold and ff_hot, into doc/op_table.rst
+op:
+	signoff sim signoff/sweeps/op.toml op --schematic -j 3 --out build/sweeps/op
+	tclsh scripts/op_table.tcl build/sweeps/op $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build

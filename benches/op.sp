@@ -1,0 +1,22 @@
+Operating point of the core devices, high range, load {load}
+
+.include ../cells/ldo_top.spice
+.include board.spice
+
+.param load=50u
+vsupply vdd 0 pwl(0 0 20u {vdd})
+vcore_supply vcore 0 pwl(0 0 20u {vcore})
+ibias_source vdd ibias pwl(0 0 20u 1u)
+vref_source vref_ideal 0 0.6
+rref vref_ideal vref 10k
+ven en_drive 0 pwl(0 0 30u 0 30.001u {vcore})
+ren en_drive en 1k
+vhi1 hi1_drive 0 {vcore}
+rhi1 hi1_drive hi1 1k
+vhi0 hi0_drive 0 {vcore}
+rhi0 hi0_drive hi0 1k
+
+xdut vdd 0 vcore vout vout vref ibias en hi1 hi0 ldo_top
+xcap vout 0 mlcc esr=0.01
+iload vout 0 pwl(0 0 30u 0 31u {load})
+.end
