@@ -1,5 +1,8 @@
 # Caspike regulator: tests, sign-off runs and plots
 
+# Python with the klayout module, for the layout scripts
+PYTHON_EXE ?= $(error PYTHON_EXE must name a Python with the klayout module)
+
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
@@ -10,6 +13,7 @@ test:
 	tclsh tests/test_tian.tcl
 	tclsh tests/test_measures.tcl
 	tclsh tests/test_op.tcl
+	$(PYTHON_EXE) tests/test_rules.py
 
 # every configuration, whole
 signoff:
