@@ -143,19 +143,16 @@ proc main {} {
 
     set channel [open [file join $folder op.tsv] w]
     puts $channel "# case device current_ua gm_over_id headroom_v"
-    set least 1e9
     foreach {case load} $::loads {
         foreach device $devices {
             set path [lindex $device 0]
             lassign [device_figures [dict get $rows $case $path]] current ratio headroom
             puts $channel [format "%s %s %.4g %.3g %.3f" $case $path $current $ratio $headroom]
-            set least [expr {min($least, $headroom)}]
         }
     }
     close $channel
 
     puts "devices = [llength $devices]"
-    puts [format "headroom_min_v = %.3f" $least]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
