@@ -3,12 +3,13 @@
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: test signoff func plots crossings mc200 clean
+.PHONY: test signoff func plots crossings mc200 budget clean
 
 # measurement scripts against signals with known answers
 test:
 	tclsh tests/test_tian.tcl
 	tclsh tests/test_measures.tcl
+	tclsh tests/test_budget.tcl
 
 # every configuration, whole
 signoff:
@@ -31,6 +32,10 @@ crossings:
 # static output over 200 mismatch samples at tt, outside CI
 mc200:
 	signoff sim signoff/ldo.toml dc --corner tt --samples 200 --out build/sweeps/mc200
+
+# output sigma of each device group from its gate offset at tt, table in doc/mismatch_budget.rst
+budget:
+	tclsh scripts/budget.tcl
 
 clean:
 	rm -rf build

@@ -84,9 +84,9 @@ Xcnc ncasc vss cap_cmim w=36u l=36u
 * PMOS cascode mirror
 * sized to carry the clamped sink current at ss, 3.0 V, or a pass device held on by
 * start-up would keep x down through the tracked sinks
-XMma ma ma vdd vdd sg13_hv_pmos w=80u l=2u ng=8
+XMma ma ma vdd vdd sg13_hv_pmos w=160u l=4u ng=16
 XMmb md md ma vdd sg13_hv_pmos w=40u l=0.5u ng=4
-XMmc mc ma vdd vdd sg13_hv_pmos w=80u l=2u ng=8
+XMmc mc ma vdd vdd sg13_hv_pmos w=160u l=4u ng=16
 XMmd x md mc vdd sg13_hv_pmos w=40u l=0.5u ng=4
 
 * estimated wire loads

@@ -13,22 +13,34 @@ XMtia spike_gate tia_in vss vss sg13_hv_nmos w=80u l=1u ng=8
 * detector sink on the x-side folding node, weak inversion for its exponential gain
 XMspike casc spike_gate vss vss sg13_hv_nmos w=10u l=4u ng=1
 
-* balance sink on the diode side, from a quarter-size copy of the stage's device
-XMbd balance_gate balance_gate vss vss sg13_hv_nmos w=20u l=1u ng=2
-XMbal fold balance_gate vss vss sg13_hv_nmos w=10u l=4u ng=1
+* balance sink on the diode side
+* Its gate is the stage's input, which sits at the detector gate's DC level but moves
+* a hundredth as far, so only the two sinks' own mismatch is offset.
+XMbal fold tia_in vss vss sg13_hv_nmos w=10u l=4u ng=1
 
-* bias, 9.6 uA into the stage and 2.4 uA into its copy, the same in both ranges
-* The sinks are sized for a 32nd of it, but their 4 um length against the stage's 1 um
-* gives 0.65 uA each at tt. Their mismatch is input offset, so their standing current
-* must stay small, while the stage needs the current for its bandwidth. A range
-* leg here kicked the stage's output when it switched, by 130 to 175 mV at vout.
+* bias, 9.6 uA into the stage in both ranges
+* A range leg here kicked the stage's output when it switched, by 130 to 175 mV at vout.
 XMpd pdet pdet vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 XMpt spike_gate pdet vdd vdd sg13_hv_pmos w=8u l=4u ng=1
-XMpb balance_gate pdet vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 XMst pdet ibias nst vss sg13_hv_nmos w=4.8u l=4u ng=1
 XMsten nst en_h vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
+* blanking at enable
+* Rf is shorted until a capacitor charged from the stage's own bias passes the inverter's
+* threshold, a few us after the bias is up. While ibias and the stage input charge, the
+* current through Rf would otherwise hold the sink's gate up and pull x to ground. A longer
+* blanking costs more: the output is often still charging, and without the detector it
+* overshoots (1.384 V at ss_hot when vcore returns, with the release 30 us after enable).
+XMramp ramp pdet vdd vdd sg13_hv_pmos w=0.4u l=4u ng=1
+Xct ramp vss cap_cmim w=26u l=26u
+XMreset ramp en_hb vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+XMbp blank ramp vdd vdd sg13_hv_pmos w=1u l=4u ng=1
+XMbn blank ramp vss vss sg13_hv_nmos w=1u l=4u ng=1
+XMshort spike_gate blank tia_in vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMinvp en_hb en_h vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1
+XMinvn en_hb en_h vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+
 * estimated wire loads
 Xwg spike_gate vss cparasitic c=20f
-Xwb balance_gate vss cparasitic c=20f
+Xwi tia_in vss cparasitic c=20f
 .ends
