@@ -15,10 +15,12 @@ xbuf vdd vss x gate itrack limit ibias en_h hi_h0 ldo_buf
 * which injects current rather than voltage, gives most of the mid-band gain.
 xcc vs casc cap_cmim w=65u l=82u
 
-* ibias to ground, 2.4 pF
+* ibias to ground, 2.4 pF behind 10 kOhm
 * The range legs' sources jump when hi_h0 falls, and without it the kick reached the
-* detector's gate through the bias line.
-xcib ibias vss cap_cmim w=40u l=40u
+* detector's gate through the bias line. The resistor is there for ngspice: at ff_cold
+* the vcore return stopped with a time step too small at ibias without it.
+xcib ibias_filter vss cap_cmim w=40u l=40u
+xrib ibias ibias_filter vss rppd w=1u l=38.5u
 
 * x to vdd, so the pass gate follows the supply
 xcx vdd x cap_cmim w=18u l=18u
