@@ -26,4 +26,5 @@ rload vout 0 2.4k
 .meas tran x_before avg v(xdut.xcore.x) from=99u to=100u
 .meas tran x_after avg v(xdut.xcore.x) from=100.4u to=100.5u
 .meas tran x_rise_mv param='(x_after - x_before)*1000'
+.include blank.inc
 .end

@@ -191,6 +191,23 @@ test step-no-vout {a deck without vout gives no figures and an ngspice error} -b
         [regexp -line {failed!\s*$} [dict get $run text]]
 } -result {0 0 1 1}
 
+# detector blanking
+
+test blank-released {a gate released at 60 us reads its low level in the window} -body {
+    set run [run_ngspice blank_released.sp]
+    list [dict get $run code] [within [figure $run blank_v] 0.05 1e-3]
+} -result {0 1}
+
+test blank-late {a gate that falls only after 99.5 us reads high} -body {
+    set run [run_ngspice blank_late.sp]
+    list [dict get $run code] [within [figure $run blank_v] 3.3 1e-3]
+} -result {0 1}
+
+test blank-no-node {a deck without the switch gate gives no figure} -body {
+    set run [run_ngspice blank_no_node.sp]
+    dict exists [dict get $run figures] blank_v
+} -result {0}
+
 # recovery
 
 test recover-known {6 mV above a flat level at the check time} -body {

@@ -1,0 +1,17 @@
+Blanking fixture still high at 99.5 us, falling after the window
+
+.subckt spike_fixture
+vblank blank 0 pwl(0 3.3 99.5u 3.3 100.5u 0)
+rblank blank 0 1meg
+.ends
+.subckt core_fixture
+xspike spike_fixture
+.ends
+.subckt top_fixture
+xcore core_fixture
+.ends
+xdut top_fixture
+
+.tran 100n 102u
+.include ../../../benches/blank.inc
+.end
