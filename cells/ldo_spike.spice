@@ -7,10 +7,12 @@
 * and a rising vs lowers it and lets x rise. In band it acts as gm*Rf*Cf of capacitance.
 Xcf vs tia_in cap_cmim w=54u l=54u
 Xrf spike_gate tia_in vss rhigh w=0.5u l=184u
-* 32 times the sink's current, so the stage is fast; short L keeps its gate light
+* fifteen times the sink's current, so the stage is fast; short L keeps its gate light
 XMtia spike_gate tia_in vss vss sg13_hv_nmos w=80u l=1u ng=8
 
 * detector sink on the x-side folding node, weak inversion for its exponential gain
+* 0.65 uA at tt. Its mismatch against the balance sink over gm1 is most of the output
+* spread at 50 uA.
 XMspike casc spike_gate vss vss sg13_hv_nmos w=10u l=4u ng=1
 
 * balance sink on the diode side
@@ -18,7 +20,7 @@ XMspike casc spike_gate vss vss sg13_hv_nmos w=10u l=4u ng=1
 * a hundredth as far, so only the two sinks' own mismatch is offset.
 XMbal fold tia_in vss vss sg13_hv_nmos w=10u l=4u ng=1
 
-* bias, 9.6 uA into the stage in both ranges
+* bias, 9.6 uA into the stage, the same in both ranges
 * A range leg here kicked the stage's output when it switched, by 130 to 175 mV at vout.
 XMpd pdet pdet vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 XMpt spike_gate pdet vdd vdd sg13_hv_pmos w=8u l=4u ng=1

@@ -148,10 +148,61 @@ Attempts on the static-error rows, each a full mismatch run of ``dc`` at tt:
    Whether the ibias capacitor or the slower detector causes it was not isolated. The
    change was not taken, and no 30-sample run, phase margin or step run was made on it.
 
-The kit's mismatch coefficients for the budget are in the HV mismatch library of its
-ngspice models: sigma of Vt is 7 mV um over the square root of W L for the HV NMOS and
-4.5 mV um for the HV PMOS, with 0.5 and 0.4 % um for the current factor. The budget table
-by device group is not made yet.
+5. Balance sink on the detector stage's input (commit 972cba7). The balance sink used to
+   have a diode and a PMOS source of its own, so four NMOS devices and a PMOS ratio set
+   the difference between the two standing currents, and the two lengths gave a
+   systematic offset as well. Its gate is now ``tia_in``, the transimpedance stage's
+   input, which sits at the detector gate's DC level (Rf carries no DC current) and moves
+   about a hundredth as far in band. Only the two sinks' own mismatch is left, the stage
+   device drops out of the budget, and the nominal output at the first point moved from
+   1.1899 V to 1.2001 V. The PMOS mirror went from 80u/2u to 160u/4u (same W/L, so the
+   same headroom), which halves its share. The detector pair itself still gives 14.4 mV
+   (high range) and 16.4 mV (low range) of output sigma at 50 uA, because its standing
+   current and gm are those of the first cut. The 30-sample run (``signoff sim
+   signoff/ldo.toml dc --corner tt --samples 30`` on commit 3a35a36, which has the same
+   cells) gave 2 of 149 values outside, 1.1779 to 1.2260 V, both from one sample at 5 mA
+   in either range. The spread of the five points was 10.9, 7.9, 6.8, 8.1 and 11.2 mV.
+6. Detector and balance sinks at a fifth of their current, on scratch copies of the cells
+   with the balance of attempt 5, each a ``tran_hi`` run at tt, 5 mOhm (plain ngspice on
+   the signoff deck). The first cut gives 14.2 mV. With 4u/10u sinks and Rf five times
+   longer (920 um, the scratch branch of attempt 4) the output rose to 1.2299 V after the
+   step up (31.5 mV). Splitting the factor between Rf (405 um) and Cf (two 57 by 57 um
+   cmim) gave 24.4 mV with two cycles of ringing near 1 MHz, x swinging 0.5 to 1.7 V and
+   the sink's gate 0.06 to 1.14 V. Twice the stage current gave 23.3 mV, Rf of 300 um
+   24.6 mV, 8u/20u sinks with twice the stage current an oscillation (160 mV), and the
+   first cut's Rf and Cf with the weak sinks no ring but 44.1 mV (a fifth of the
+   detector's gain). A fifth of the current needs five times Rf Cf for the same gm Rf Cf,
+   the stage's second-order corner sqrt(gm_tia / (Rf Cf C_gate)) falls with it, and the
+   spike at the sink's gate grows five times, which its exponential turns into far more
+   current. Only a detector that puts no standing current into the folding nodes gets
+   round this, so none of these was taken.
+
+With the ibias bypass in place and the first cut's detector current, the first ``dc``
+point is 1.2001 V nominal at tt, 3.3 V, so the 1.2768 V of attempt 4 came from the weaker
+detector, not from the bypass.
+
+Mismatch budget
+~~~~~~~~~~~~~~~
+
+The budget takes each group that carries signal current into x or a folding node, puts a
+2 mV source in series with the gate of one device and runs the ``dc`` deck at tt, 3.3 V.
+The shift of each of the five static points over 2 mV is that device's sensitivity, and
+times its sigma of Vt it gives its output sigma. A group of two devices that mismatch
+against each other counts sqrt(2) times one device. Sigma of Vt is 7 mV um over the
+square root of W L for the HV NMOS and 4.5 mV um for the HV PMOS (the kit's HV mismatch
+library). ``make budget`` (scripts/budget.tcl) makes the table below from the schematic
+and names the commit it ran on.
+
+.. include:: mismatch_budget.rst
+
+The target is 4.5 mV at every point. Two groups miss it. At 50 uA the detector's sinks
+dominate (attempts 5 and 6 above). At 5 and 50 mA the tracked folding sinks (XMsdi,
+XMsxi, 40u/4u) give 6 to 6.6 mV, because they carry 20 times the tracking current
+against 6 times in the tail, so their gm is about four times gm1. In weak inversion only
+their area helps: 80u/8u would halve it. The 30-sample run of attempt 5 spread by
+10.9 and 11.2 mV at the 50 uA points, less than the budget's 15.0 and 17.2 mV, while at
+5 and 50 mA the two agree within 0.3 mV, so at light load the budget is the more
+pessimistic of the two.
 
 Benches and measurement
 -----------------------
@@ -249,6 +300,28 @@ the tail that follows the load both ways. With the lagging node held, it gave 52
 69.5 degrees at ss_cold (5 and 50 mOhm), and after the step up at ss_cold the pass gate
 rang for about 1.5 cycles in place of 3. It was run at ss_cold only and is not taken
 yet.
+
+**Detector blanking at enable.** With ibias grounded while disabled, the stage starts
+with its input near 0 V. As the bias comes up, Cf charges through Rf and the current
+holds the sink's gate up, so casc and x go to ground with the output still charged. A
+switch (an NMOS across Rf) now shorts Rf while ``blank`` is high. ``blank`` is an inverter
+on a 1 pF cmim (``ramp``), which is reset while disabled and charged by a copy of the
+stage's own PMOS bias, so the release follows the bias rather than a fixed time from
+en_h. With Rf shorted the two sinks share one gate and the folding nodes stay balanced.
+The first version charged ``ramp`` from a 0.4u/40u copy and released about 30 us after
+enable. That was too long: at ss_hot the output was still charging when vcore returned
+or en rose again, and without the detector it overshot to 1.3841 V and 1.3485 V
+(``sequence``, review configuration, scratch copy of commit f4e0cf7). With a 0.4u/4u copy
+the release comes a few microseconds after the bias is up, and the same corner gave
+1.2458 V and 1.2492 V. The row ``detector_unblanked`` checks in the ``detector`` run that
+the switch is open before the step.
+
+**Bias decoupling.** A 2.4 pF cmim from ibias to ground keeps the range legs' switching kick
+off the detector's bias. The ``range`` stretch row at ss_cold went from 28.7 mV to 5.50 mV.
+Placed directly on ibias, it stopped the ``sequence`` run at ff_cold with a time step too
+small at ibias as vcore returned. The same run also stopped without the capacitor, with
+the new detector in place, and went through with the capacitor behind 10 kOhm of rppd,
+so the resistor stays.
 
 Crossings
 ---------

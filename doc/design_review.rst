@@ -124,12 +124,15 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
        and a load regulation of the wrong sign. Includes C2 (output sigma at most
        4.5 mV at every load).
      - serious
-     - Open. A version with the detector sinks at 4u/10u (0.12 uA, the same area) and Rf
-       five times longer was run on a scratch branch (design notes). It took the
-       5 mA and 50 mA points to within 0.1 mV of each other but left the start-up
-       overshoot at 50 uA undischarged, so it was not taken. The mismatch budget and the
-       200-sample run are not made yet.
-     - ``ldo`` vout_static_mc (listed in signoff/pending)
+     - Partly mended. The balance sink's gate is now the detector stage's input, so only
+       the two sinks' own mismatch is offset and the systematic part is gone (1.2001 V at
+       the first point, was 1.1899 V), and the PMOS mirror is 160u/4u. The 30-sample run
+       at tt gave 2 of 149 values outside (1.1779 to 1.2260 V, one sample at 5 mA).
+       The mismatch budget gives 15.0 and 17.2 mV of output sigma at 50 uA, mostly the
+       detector's sinks, and 6.5 to 7.9 mV at 5 and 50 mA, mostly the tracked folding
+       sinks. Cutting the sinks' current cost the detector its bandwidth (six variants in
+       the design notes). The 200-sample run is not made.
+     - ``ldo`` vout_static_mc (listed in signoff/pending); ``make budget``
    * - R18
      - Nothing pulls the output down after a light-load overshoot, x winds up after a
        release, and the start-up overshoot at ss_hot is left at 1.247 V. Includes C3
@@ -150,11 +153,13 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
      - serious
      - A current limit with a sense finger of its own in ldo_pass (1/1000, divided by
        220 against 1 uA) pulls x up, so the follower lifts the pass gate: 75 to 131 mA
-       into a short, and a restart peak of 1.1971 V at tt, but 1.3368 V at ss_hot and an
-       inrush of 223 mA at ff_hot (CI run of commit 1cdc848). The detector's blanking at
-       enable is not built yet.
-     - ``review`` sequence_restart_peak, sequence_vcore_return_peak, short_current,
-       inrush at every corner
+       into a short (CI run of commit 1cdc848). Rf is shorted at enable until a cmim
+       charged from the detector's own bias crosses an inverter's threshold, a few
+       microseconds after the bias is up. A release 30 us after enable was tried first
+       and left the output without the detector while it charged (1.3841 V at ss_hot when
+       vcore returned). The inrush at ff_hot is not addressed here.
+     - ``review`` sequence_restart_peak, sequence_vcore_return_peak, detector_unblanked,
+       short_current, inrush at every corner
    * - R20
      - Static, step and quiescent figures read from windows where the output still
        moves, and the step figures judge one direction only.
@@ -177,7 +182,8 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
    * - R22
      - A range change kicks ibias and the detector's gate (28.7 mV at ss_cold).
      - minor
-     - Open. A 40 by 40 um cmim on ibias is part of the scratch branch of R17.
+     - A 40 by 40 um cmim on ibias, behind 10 kOhm of rppd because ngspice stopped at
+       ff_cold with the capacitor directly on the node. 5.50 mV at ss_cold.
      - ``ldo`` range (stretch)
    * - R23
      - Comments and notes disagree with the simulation.
