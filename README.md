@@ -160,15 +160,14 @@ shortest benches at the crossings beyond the five corners, outside CI.
 | benches | ngspice decks, the Tian probe (tian.tcl) and the SOA count (soa_count.tcl) |
 | signoff | the locked limits, the configurations and the open items |
 | tests | tests of the measurements, their cases, and the planted fault |
-| scripts | the shifter netlist writer and the plot script |
+| scripts | the shifter netlist writer, the plot script and the mismatch budget |
 | doc | design review, design notes, plots |
 
 ## Open items
 
 Everything in signoff/pending: the static-error rows and the settled-slope rows, the
-review's restart peak at ss_hot, the recovery after start-up and after the low range
-release, the inrush at ff, the detector-sign mark, the offset budget, the detector's
-blanking, the tracking change with its held stability runs, the bias decoupling, the
+recovery after start-up and after the low range release, the inrush at ff, the offset
+budget's 4.5 mV target, the tracking change with its held stability runs, the
 operating-point table, the layout margins and crossings, the drawn core and its rule
 checks, the real-number model, the range controller with its bench and flow, the planted
 faults for the model, the layout and the logic, and the datasheet.
