@@ -323,6 +323,62 @@ small at ibias as vcore returned. The same run also stopped without the capacito
 the new detector in place, and went through with the capacitor behind 10 kOhm of rppd,
 so the resistor stays.
 
+**Checks after the detector changes.** The rows below were run with ``signoff sim`` on the
+schematic of commit 972cba7 (3a35a36 for the mismatch run, same cells). Not run: ff_cold
+for the step and phase-margin rows, psr, func, buffer_loop, recover_*, short, sink_leak,
+open_sense and soa.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corners run
+     - Worst
+     - Where
+   * - High range step (undershoot, overshoot)
+     - tt, ss_cold, ss_hot, ff_hot
+     - 28.3 mV, 20.7 mV
+     - ff_hot, ss_hot, 5 mOhm
+   * - Low range step (undershoot, overshoot)
+     - tt, ss_cold, ss_hot, ff_hot
+     - 23.7 mV, 11.5 mV
+     - ff_hot
+   * - High range phase margin
+     - tt, ss_cold, ss_hot, ff_hot
+     - 49.2 deg
+     - ss_cold, 50 mA, 5 mOhm
+   * - Low range phase margin
+     - tt, ss_cold, ss_hot, ff_hot
+     - 68.6 deg
+     - tt, 50 uA, 5 mOhm
+   * - Quiescent current, high and low range
+     - tt
+     - 43.9 uA, 31.7 uA
+     - tt
+   * - Detector x rise
+     - every corner
+     - 307.8 mV
+     - ss_hot
+   * - Restart and vcore return peaks
+     - every corner
+     - 1.2494 V, 1.2459 V
+     - ss_hot
+   * - Range change (stretch)
+     - ss_cold
+     - 5.50 mV
+     - ss_cold
+   * - Static output, first point
+     - ss_hot, ff_hot
+     - 1.2292 V
+     - ss_hot, 3.0 V
+
+At ff_hot and 50 uA the pass device's leakage now carries most of the load. x sits near
+its clamp, and the loop gain at 50 uA falls to 43 dB in the high range and 28 dB in the
+low range (phase margins 99.5 and 95.3 degrees). The low range step there starts from
+1.2234 V. Before, the detector's systematic offset held the output about 10 mV lower, so
+the pass device conducted. The first static point at ss_hot, 3.0 V is the start-up
+overshoot, as before (1.2292 V).
+
 Crossings
 ---------
 

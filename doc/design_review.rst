@@ -157,7 +157,9 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
        charged from the detector's own bias crosses an inverter's threshold, a few
        microseconds after the bias is up. A release 30 us after enable was tried first
        and left the output without the detector while it charged (1.3841 V at ss_hot when
-       vcore returned). The inrush at ff_hot is not addressed here.
+       vcore returned). With the short blanking the restart peak is 1.2494 V and the
+       vcore return peak 1.2459 V at ss_hot, the worst corner. The inrush at ff_hot is
+       not addressed here.
      - ``review`` sequence_restart_peak, sequence_vcore_return_peak, detector_unblanked,
        short_current, inrush at every corner
    * - R20
