@@ -6,13 +6,14 @@ PYTHON_EXE ?= $(error PYTHON_EXE must name a Python with the klayout module)
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: test signoff func plots crossings mc200 op clean
+.PHONY: test signoff func plots crossings mc200 op budget clean
 
 # measurement scripts against signals with known answers
 test:
 	tclsh tests/test_tian.tcl
 	tclsh tests/test_measures.tcl
 	tclsh tests/test_op.tcl
+	tclsh tests/test_budget.tcl
 	$(PYTHON_EXE) tests/test_rules.py
 
 # every configuration, whole
@@ -41,6 +42,10 @@ mc200:
 op:
 	signoff sim signoff/sweeps/op.toml op --schematic -j 3 --out build/sweeps/op
 	tclsh scripts/op_table.tcl build/sweeps/op $$(git rev-parse --short HEAD)
+
+# output sigma of each device group from its gate offset at tt, table in doc/mismatch_budget.rst
+budget:
+	tclsh scripts/budget.tcl
 
 clean:
 	rm -rf build
