@@ -25,7 +25,7 @@ bfb fb_copy 0 v=v(xdut.fb)
 ben en_copy 0 v=v(xdut.en_h)
 bvout vout_copy 0 v=v(vout)
 vmeter vout_copy sink_drain 0
-xsink_copy vdd 0 sink_drain fb_copy vref ibias en_copy ldo_sink
+xsink_copy vdd 0 sink_drain fb_copy vref ibias ramp_copy en_copy ldo_sink
 
 .tran 20n 1000u
 .meas tran fb_error_mv avg par('(v(xdut.fb) - v(vref))*1000') from=900u to=1000u

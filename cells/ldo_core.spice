@@ -4,8 +4,8 @@
 .include ldo_spike.spice
 .include ldo_buf.spice
 
-.subckt ldo_core vdd vss vs fb vref ibias isense limit gate en_h hi_h1 hi_h0
-xea vdd vss fb vref x casc fold ibias isense itrack en_h hi_h1 ldo_ea
+.subckt ldo_core vdd vss vs fb vref ibias isense limit gate ramp en_h hi_h1 hi_h0
+xea vdd vss fb vref x casc fold ibias isense itrack ramp en_h hi_h1 ldo_ea
 xspike vdd vss vs fold casc ibias en_h ldo_spike
 xbuf vdd vss x gate itrack limit ibias en_h hi_h0 ldo_buf
 

@@ -1,6 +1,6 @@
 * Folded-cascode error amplifier with load-tracking bias
 
-.subckt ldo_ea vdd vss inp inn x casc fold ibias isense itrack en_h hi_h1
+.subckt ldo_ea vdd vss inp inn x casc fold ibias isense itrack ramp en_h hi_h1
 
 * bias reference, 1 uA from the bench
 XMib ibias ibias vss vss sg13_hv_nmos w=2u l=4u ng=1
@@ -46,6 +46,12 @@ XMt tail ptail vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 XMinp fold inp tail tail sg13_hv_pmos w=40u l=2u ng=4
 XMinn casc inn tail tail sg13_hv_pmos w=40u l=2u ng=4
 
+* soft-start, in parallel with the vref side
+* The lower of ramp and vref takes that side's share, so the output follows the ramp
+* from enable and needs no more than about 12 mA to charge 1 uF. Once the ramp has
+* passed vref by a few hundred mV the device is off and adds no offset.
+XMsoft casc ramp tail tail sg13_hv_pmos w=40u l=2u ng=4
+
 * folding sinks, 200 nA static plus 20 itrack, 15.6 uA at 50 mA at tt
 * Their mismatch over gm1 is input offset at full load, so they carry only what the
 * pole of casc with Cc needs.
@@ -60,6 +66,7 @@ XMsxi casc itrack vss vss sg13_hv_nmos w=40u l=4u ng=4
 * boost adds no offset, while start-up is no longer paced by the small tail.
 XMat atail pbias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 XMa1 ra1 inn atail atail sg13_hv_pmos w=8u l=4u ng=1
+XMa1soft ra1 ramp atail atail sg13_hv_pmos w=8u l=4u ng=1   ; or the boost would pull against the ramp
 XMa2 ra2 inp atail atail sg13_hv_pmos w=8u l=4u ng=1
 XMth1 ra1 ibias vss vss sg13_hv_nmos w=2.4u l=8u ng=1
 XMth2 ra2 ibias vss vss sg13_hv_nmos w=2.4u l=8u ng=1

@@ -21,14 +21,16 @@ XMsense isense gate source source sg13_hv_pmos w=1.7u l=0.45u ng=1   ; K = 1000
 
 * current limit
 * A sense finger of its own, because the amplifier's sense device is held near 60 uA by
-* its clamp. Its current is divided by 220 and compared with 1 uA from the bias, so the
-* limit sits at 112 mA at tt, and limit falls to pull x, and so the pass gate, up.
+* its clamp. Its current is divided by 11 and compared with 10 uA from the bias, so the
+* limit sits at 83 mA at tt, and limit falls to pull x, and so the pass gate, up.
+* The comparison runs at 10 uA rather than 1 uA so that limit falls fast enough to catch
+* the pass gate at enable, and the divider uses the same 10 um fingers on both sides.
 XMlsense lsense gate source source sg13_hv_pmos w=1.7u l=0.45u ng=1   ; K = 1000
 XMld lsense lsense vss vss sg13_hv_nmos w=220u l=1u ng=22
-XMlo limit lsense vss vss sg13_hv_nmos w=1u l=1u ng=1
+XMlo limit lsense vss vss sg13_hv_nmos w=20u l=1u ng=2
 XMlbn lbias ibias vss vss sg13_hv_nmos w=2u l=4u ng=1
 XMlbp lbias lbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1
-XMlref limit lbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1
+XMlref limit lbias vdd vdd sg13_hv_pmos w=40u l=4u ng=4
 xclimit limit vss cparasitic c=50f
 
 * disabled pull-down

@@ -1,6 +1,6 @@
-* Output sink with its own threshold, 20 mV above vref at fb
+* Output sink with its own threshold, 20 mV above vref at fb, and the soft-start ramp
 
-.subckt ldo_sink vdd vss vout fb vref ibias en_h
+.subckt ldo_sink vdd vss vout fb vref ibias ramp en_h
 
 * tail, 1 uA from the bias diode
 XMbn pbias ibias vss vss sg13_hv_nmos w=2u l=4u ng=1
@@ -21,11 +21,17 @@ XMno trip ndiode vss vss sg13_hv_nmos w=4u l=4u ng=1
 * sink, milliamps with trip near 1.5 V, off with trip at ground
 XMsink vout trip vss vss sg13_hv_nmos w=40u l=0.5u ng=4
 
-* disabled: trip to ground
+* soft-start ramp, 0.6 V about 65 us after enable
+XMramp ramp pbias vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1   ; 29 nA
+xcramp ramp vss cap_cmim w=47u l=47u   ; 3.3 pF
+
+* disabled: trip and ramp to ground
 XMinvp en_hb en_h vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1
 XMinvn en_hb en_h vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 XMoff trip en_hb vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+XMrreset ramp en_hb vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
 * estimated wire loads
 Xwt trip vss cparasitic c=20f
+Xwr ramp vss cparasitic c=30f   ; ramp runs to the core
 .ends

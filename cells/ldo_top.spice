@@ -8,9 +8,9 @@
 
 .subckt ldo_top vdd vss vcore vout vsense vref ibias en hi1 hi0
 xls vdd vss vcore en hi1 hi0 en_h hi_h1 hi_h0 ldo_ls
-xcore vdd vss vsense fb vref ibias isense limit gate en_h hi_h1 hi_h0 ldo_core
+xcore vdd vss vsense fb vref ibias isense limit gate ramp en_h hi_h1 hi_h0 ldo_core
 xpass vdd vss gate vout isense limit ibias en_h ldo_pass
-xsink vdd vss vout fb vref ibias en_h ldo_sink
+xsink vdd vss vout fb vref ibias ramp en_h ldo_sink
 xfb vsense fb vss ldo_fb
 
 * sense link, 1 kOhm, so an open vsense costs 2 mV
