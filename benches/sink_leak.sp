@@ -27,8 +27,9 @@ bvout vout_copy 0 v=v(vout)
 vmeter vout_copy sink_drain 0
 xsink_copy vdd 0 sink_drain fb_copy vref ibias ramp_copy en_copy ldo_sink
 
-.tran 20n 1000u
-.meas tran fb_error_mv avg par('(v(xdut.fb) - v(vref))*1000') from=900u to=1000u
-.meas tran sink_a avg i(vmeter) from=900u to=1000u
+* read 500 us after start-up, once the light-load level left by the soft-start has settled
+.tran 20n 600u
+.meas tran fb_error_mv avg par('(v(xdut.fb) - v(vref))*1000') from=500u to=600u
+.meas tran sink_a avg i(vmeter) from=500u to=600u
 .meas tran sink_ua param='sink_a*1e6'
 .end

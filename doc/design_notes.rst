@@ -220,8 +220,8 @@ so the threshold is 20 mV at fb, set by a resistor and the bench current rather 
 device thresholds or temperature. Above it the sink on vout draws milliamps. At tt it
 cut the restart peak of the ``sequence`` case from 1.3718 V to 1.1971 V, together with the
 current limit. Below the threshold (about 1.24 V at the output) only the load discharges
-the output, so start-up at 50 uA is still 12.2 mV from its settled level after 200 us at
-tt and 36.7 mV at ss_hot, and ``recover_start`` is listed.
+the output, so start-up at 50 uA was still 12.2 mV from its settled level after 200 us at
+tt and 36.7 mV at ss_hot until the soft-start below was added.
 
 **Windup of x.** After a release x rose to 2.71 V at ff_hot with the pass device off, and
 the output sagged while it came back. A PMOS clamp in ``ldo_buf`` now stops x about one
@@ -231,7 +231,7 @@ Vsg below vdd, where the follower already holds the pass gate at vdd.
 w=10u with ng=10, taking w as the width of one finger, where the kit's w is the total.
 The short gave 4.85 mA at tt. At a ratio of 1 to 100 it gave 44.5 mA, so the diode is now
 220 um in 22 fingers, which gave 112.5 mA at tt and 125.9 mA at ss_hot with the output
-held at 0 V through 0.1 Ohm.
+held at 0 V through 0.1 Ohm. The comparison was later moved to 10 uA (below).
 
 **The limit cannot pull the pass gate itself.** The follower's shunt device sinks
 milliamps to hold the gate at x plus one Vsg, so a pull-up on the gate would have to beat
@@ -249,6 +249,104 @@ the tail that follows the load both ways. With the lagging node held, it gave 52
 69.5 degrees at ss_cold (5 and 50 mOhm), and after the step up at ss_cold the pass gate
 rang for about 1.5 cycles in place of 3. It was run at ss_cold only and is not taken
 yet.
+
+**Start-up overshoot.** At enable the error amplifier saw the full 0.6 V of error, slewed
+x to its bottom rail and the current limit charged the output at about 0.1 V/us. By the
+time x came back the output had passed 1.24 V at ss_hot, and below the output sink's
+threshold only the 52 uA of load and divider could bring it back (36.7 mV from its
+settled level 200 us after start-up at 50 uA in the CI run of commit 1cdc848). We now
+ramp the reference that the loop sees. ``ldo_sink`` charges a 3.3 pF cmim (ramp) from
+its bias with about 29 nA and holds it at ground while disabled, and ``ldo_ea`` has a
+device in parallel with each vref-side input, one beside XMinn in the main pair and one
+beside XMa1 in the slew-boost pair, with its gate on ramp. The lower of ramp and vref
+takes the vref side's share, so the output follows the ramp and reaches 1.2 V about
+65 us after enable with about 12 mA of charging current. Without the device on the
+boost pair the boost saw 0.6 V of error against fb and pulled against the ramp. Once
+ramp is a few hundred mV above vref both devices are off and add no offset. The output
+now peaks at 1.193 to 1.197 V over the five corners and the restart after an enable
+toggle under 5 mA peaks at 1.1975 V at worst (``signoff sim`` of ``review`` on commit
+30564c4, schematic), where it reached 1.3368 V at ss_hot before.
+
+**Inrush at enable.** Even with the ramp, x falls from vdd to about 0.3 V within a
+microsecond of enable, because the x-side cascode connects x to casc, which still sits
+at ground with the 8 pF Cc on it. The pass gate follows x at about 3 V/us, and the
+limit, which compared the sense current with 1 uA on a 1 um wide mirror device, was too
+slow to catch it (174 mA at tt on a scratch copy with the ramp). The comparison now runs
+at 10 uA, and the divider by 11 uses the same 10 um fingers on both sides. The 1 um
+device had read about twice its ratio, so the nominal threshold is now 110 mA and the
+short gives 82.7 mA at tt. Over the corners the inrush at start-up into 50 uA is 117.9
+to 142.1 mA and the short 82.7 to 101.3 mA (``review`` on commit 30564c4, schematic),
+where it was 75 to 131 mA before.
+
+**Light-load level moves with the load.** With the ramp the output no longer overshoots,
+but it still settles from above. At 50 uA it settles 9 to 17 mV below 1.2 V at every
+corner (1.1833 to 1.1909 V, both ranges, except 1.2083 V at ff_hot in the low range),
+while at 5 mA, or while the ramp charges the output, it sits higher (1.1968 V at 5 mA
+and 1.1867 V at 50 uA in the low range at ss_hot). After the ramp or a release to
+50 uA the tracked tail decays and gm1 falls, so the systematic offset grows and the
+output has to come down, which it can only do at the 52 uA of load. This is the load
+regulation of the wrong sign in the design review (R17), and it lies in the amplifier,
+not in the sink or the ramp. Attempts on the two recovery rows:
+
+1. Output sink at 20 mV above vref at fb (commit 1cdc848): ``recover_start`` 8.3 to
+   36.7 mV and ``recover_lo`` up to 9.99 mV over the corners (CI run).
+2. Soft-start ramp (commit 30564c4): ``recover_start`` 2.17 mV at ss_cold, 3.85 at
+   ff_cold, 4.09 at tt, 4.31 at ff_hot and 5.61 at ss_hot; ``recover_lo`` 1.64 to
+   10.03 mV, unchanged, because the low range release never reaches the sink's
+   threshold (``review`` on that commit, schematic).
+3. A light-load sink, on a scratch copy of commit 30564c4 only: a third 1/1000 finger in
+   ``ldo_pass`` against a PMOS current from the sink's bias, whose drain drives an NMOS
+   with 10 kOhm of source degeneration on vout, so the output is pulled down whenever the
+   pass device carries less than a set current. Plain ngspice runs of ``recover_lo``
+   gave 0.51 mV at tt and 4.40 mV at ss_hot with a threshold near 25 uA, and 0.60 and
+   2.43 mV near 36 uA. It was not taken. The comparison node has a very high gain, so a
+   mismatch sample whose threshold passes the 52 uA of a settled 50 uA load would hold
+   that gain inside the loop, and the single 1.7 um sense finger alone has about 15 %
+   of current sigma there. No corner run, stability run or mismatch run was made on it.
+
+**Settled windows after the soft-start.** ``signoff sim`` of ``ldo`` on commit 30564c4
+(schematic) gave these slopes, against 0.1 mV per 100 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - Corner
+     - Before (mV/100 us)
+     - After (mV/100 us)
+   * - ``dc``, high range 50 uA (350 to 370 us after enable)
+     - ss_hot, 3.0 V
+     - not printed alone
+     - 0.91
+   * - ``dc``, low range 50 uA, last point
+     - ss_hot, 3.0 V
+     - not printed alone
+     - 3.80
+   * - ``tran_lo``, before the step up
+     - ss_hot
+     - 4.33
+     - 0.011
+   * - ``tran_lo``, before the release
+     - ss_hot, 50 mOhm
+     - not printed alone
+     - 0.117
+   * - ``tran_hi``, before the step up
+     - tt, 50 mOhm
+     - not printed alone
+     - 0.138
+   * - ``iq``, high range window
+     - tt
+     - 5.06
+     - 0.223
+
+The "before" column is the CI run of commit 1cdc848. Every remaining slope is the output
+coming down to the light-load offset, so the ``dc`` timeline was left as it is. At
+ss_cold and ff_cold, the corners of ``sink_settled``, the 50 uA level after start-up
+held within 0.1 mV from 450 us to 1000 us in plain ngspice runs of ``recover_start``, so
+``sink_leak`` now reads its window 500 to 600 us after start-up instead of 900 to
+1000 us. Its runs took 65 to 83 s each in a 6-sample ``signoff sim`` at those two
+corners on this machine (about 107 s before), and every sample's sink current stayed
+below 2 pA.
 
 Crossings
 ---------

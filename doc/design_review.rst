@@ -137,10 +137,13 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
      - serious
      - ldo_sink: a PMOS comparator whose threshold is 0.5 uA times 40 kOhm of rppd
        (20 mV at fb) drives an NMOS sink on vout. A clamp on x in ldo_buf stops it about
-       one Vsg below vdd. Recovery after the high range release is met (0.16 mV at
-       worst). Recovery after start-up (8 to 37 mV) and after the low range release (up
-       to 10 mV at ss_hot) is not, because below the threshold only the load discharges
-       the output (CI run of commit 1cdc848).
+       one Vsg below vdd. A soft-start ramp beside the vref side of the input and boost
+       pairs keeps the start-up below 1.1975 V at every corner. Recovery after the high
+       range release is met (0.16 mV at worst, CI run of commit 1cdc848). Recovery after
+       start-up (2.2 to 5.6 mV) and after the low range release (1.6 to 10.0 mV, ss_hot
+       worst) is not, because the light-load offset grows as the tracking decays and
+       only the load brings the output down to it (``review`` on commit 30564c4). A
+       light-load sink on the pass current was tried on a scratch copy (design notes).
      - ``review`` recover_start, recover_hi, recover_lo at every corner; sink_settled
        over 30 samples at ss_cold and ff_cold
    * - R19
@@ -149,10 +152,10 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
        the bias).
      - serious
      - A current limit with a sense finger of its own in ldo_pass (1/1000, divided by
-       220 against 1 uA) pulls x up, so the follower lifts the pass gate: 75 to 131 mA
-       into a short, and a restart peak of 1.1971 V at tt, but 1.3368 V at ss_hot and an
-       inrush of 223 mA at ff_hot (CI run of commit 1cdc848). The detector's blanking at
-       enable is not built yet.
+       11 against 10 uA) pulls x up, so the follower lifts the pass gate, and a
+       soft-start ramp paces the start-up: 82.7 to 101.3 mA into a short, an inrush of
+       117.9 to 142.1 mA and a restart peak of 1.1975 V at worst (``review`` on commit
+       30564c4). The detector's blanking at enable is not built yet.
      - ``review`` sequence_restart_peak, sequence_vcore_return_peak, short_current,
        inrush at every corner
    * - R20
@@ -161,8 +164,11 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
      - serious
      - Every window prints the slope of vout from the means of its two halves, the step
        figures are the worst deviation either way from the level settled before the
-       edge. The windows still drift at light load, so the quiescent figure keeps its
-       C dV/dt correction and the slope rows are listed.
+       edge. With the soft-start the drift before the low range step up fell from 4.33
+       to 0.011 mV per 100 us at ss_hot, but the light-load windows still come down to
+       a growing offset (up to 3.80 mV per 100 us on the last point of dc at ss_hot, 0.22
+       in the high range window of iq at tt, on commit 30564c4), so the quiescent figure
+       keeps its C dV/dt correction and the slope rows are listed.
      - ``ldo`` settled_dc, settled_step_hi, settled_step_lo, settled_iq (rows beside the
        figures they guard, on the same runs); tests/test_measures.tcl
    * - R21
