@@ -260,7 +260,7 @@ its bias with about 29 nA and holds it at ground while disabled, and ``ldo_ea`` 
 device in parallel with each vref-side input, one beside XMinn in the main pair and one
 beside XMa1 in the slew-boost pair, with its gate on ramp. The lower of ramp and vref
 takes the vref side's share, so the output follows the ramp and reaches 1.2 V about
-65 us after enable with about 12 mA of charging current. Without the device on the
+65 us after enable with about 18 mA of charging current. Without the device on the
 boost pair the boost saw 0.6 V of error against fb and pulled against the ramp. Once
 ramp is a few hundred mV above vref both devices are off and add no offset. The output
 now peaks at 1.193 to 1.197 V over the five corners and the restart after an enable
@@ -298,11 +298,15 @@ not in the sink or the ramp. Attempts on the two recovery rows:
    ``ldo_pass`` against a PMOS current from the sink's bias, whose drain drives an NMOS
    with 10 kOhm of source degeneration on vout, so the output is pulled down whenever the
    pass device carries less than a set current. Plain ngspice runs of ``recover_lo``
-   gave 0.51 mV at tt and 4.40 mV at ss_hot with a threshold near 25 uA, and 0.60 and
-   2.43 mV near 36 uA. It was not taken. The comparison node has a very high gain, so a
+   gave 0.51 mV at tt and 4.40 mV at ss_hot with a 0.5u/25u reference device, and 0.60
+   and 2.43 mV with 0.5u/14u (thresholds of about 25 and 36 uA from the mirror ratios,
+   not measured). It was not taken. The comparison node has a very high gain, so a
    mismatch sample whose threshold passes the 52 uA of a settled 50 uA load would hold
-   that gain inside the loop, and the single 1.7 um sense finger alone has about 15 %
-   of current sigma there. No corner run, stability run or mismatch run was made on it.
+   that gain inside the loop, and by the kit's coefficient the single 1.7 um sense
+   finger alone has about 15 % of current sigma in weak inversion. No other corner,
+   stability run or mismatch run was made on it. A current-mode version, whose
+   difference current feeds a diode and a mirror with a bounded gain, would avoid the
+   high-gain node.
 
 **Settled windows after the soft-start.** ``signoff sim`` of ``ldo`` on commit 30564c4
 (schematic) gave these slopes, against 0.1 mV per 100 us:
