@@ -138,7 +138,7 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
      - ldo_sink: a PMOS comparator whose threshold is 0.5 uA times 40 kOhm of rppd
        (20 mV at fb) drives an NMOS sink on vout. A clamp on x in ldo_buf stops it about
        one Vsg below vdd. A soft-start ramp beside the vref side of the input and boost
-       pairs keeps the start-up below 1.1975 V at every corner. Recovery after the high
+       pairs holds the start-up and restart peaks to 1.1975 V. Recovery after the high
        range release is met (0.16 mV at worst, CI run of commit 1cdc848). Recovery after
        start-up (2.2 to 5.6 mV) and after the low range release (1.6 to 10.0 mV, ss_hot
        worst) is not, because the light-load offset grows as the tracking decays and
