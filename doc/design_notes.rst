@@ -265,7 +265,12 @@ boost pair the boost saw 0.6 V of error against fb and pulled against the ramp. 
 ramp is a few hundred mV above vref both devices are off and add no offset. The output
 now peaks at 1.193 to 1.197 V over the five corners and the restart after an enable
 toggle under 5 mA peaks at 1.1975 V at worst (``signoff sim`` of ``review`` on commit
-30564c4, schematic), where it reached 1.3368 V at ss_hot before.
+30564c4, schematic), where it reached 1.3368 V at ss_hot before. On the same commit
+``func`` gave 1.1968 V at ss_hot and 1.1970 V at tt, ``tran_lo`` 13.4 mV at worst (tt,
+50 mOhm), ``tran_hi`` at tt 16.5 mV, the phase margin at tt 64.5 degrees at worst in the
+high range and 68.0 in the low range, ``recover_hi`` 0.17 mV at worst over the corners,
+and ``iq`` 46.5 and 34.1 uA at tt. The step, stability and quiescent benches were not
+run at the other corners.
 
 **Inrush at enable.** Even with the ramp, x falls from vdd to about 0.3 V within a
 microsecond of enable, because the x-side cascode connects x to casc, which still sits
