@@ -33,11 +33,11 @@ XMsten nst en_h vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 * current through Rf would otherwise hold the sink's gate up and pull x to ground. A longer
 * blanking costs more: the output is often still charging, and without the detector it
 * overshoots (1.384 V at ss_hot when vcore returns, with the release 30 us after enable).
-XMramp ramp pdet vdd vdd sg13_hv_pmos w=0.4u l=4u ng=1
-Xct ramp vss cap_cmim w=26u l=26u
-XMreset ramp en_hb vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-XMbp blank ramp vdd vdd sg13_hv_pmos w=1u l=4u ng=1
-XMbn blank ramp vss vss sg13_hv_nmos w=1u l=4u ng=1
+XMrelease release pdet vdd vdd sg13_hv_pmos w=0.4u l=4u ng=1
+Xct release vss cap_cmim w=26u l=26u
+XMreset release en_hb vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+XMbp blank release vdd vdd sg13_hv_pmos w=1u l=4u ng=1
+XMbn blank release vss vss sg13_hv_nmos w=1u l=4u ng=1
 XMshort spike_gate blank tia_in vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMinvp en_hb en_h vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1
 XMinvn en_hb en_h vss vss sg13_hv_nmos w=1u l=0.6u ng=1

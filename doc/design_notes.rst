@@ -305,10 +305,10 @@ yet.
 with its input near 0 V. As the bias comes up, Cf charges through Rf and the current
 holds the sink's gate up, so casc and x go to ground with the output still charged. A
 switch (an NMOS across Rf) now shorts Rf while ``blank`` is high. ``blank`` is an inverter
-on a 1 pF cmim (``ramp``), which is reset while disabled and charged by a copy of the
+on a 1 pF cmim (``release``), which is reset while disabled and charged by a copy of the
 stage's own PMOS bias, so the release follows the bias rather than a fixed time from
 en_h. With Rf shorted the two sinks share one gate and the folding nodes stay balanced.
-The first version charged ``ramp`` from a 0.4u/40u copy and released about 30 us after
+The first version charged ``release`` from a 0.4u/40u copy and released about 30 us after
 enable. That was too long: at ss_hot the output was still charging when vcore returned
 or en rose again, and without the detector it overshot to 1.3841 V and 1.3485 V
 (``sequence``, review configuration, scratch copy of commit f4e0cf7). With a 0.4u/4u copy
