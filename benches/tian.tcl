@@ -386,7 +386,7 @@ proc instance_path {lines subckt} {
 
 # simulation
 
-proc build_deck {deck_path subckt net instances header_path netlist_path {nodesets {}}} {
+proc build_deck {deck_path subckt net instances header_path netlist_path {nodesets {}} {extra {}}} {
     set header {}
     foreach line [logical_lines $header_path] {
         if {[keyword $line] ne ".end"} {
@@ -440,7 +440,7 @@ proc build_deck {deck_path subckt net instances header_path netlist_path {nodese
         ".end"]]
     # the header's parameters go again after the deck, so they win over its defaults
     set overrides [lsearch -all -inline -regexp $header {(?i)^\s*\.param\s}]
-    set text [concat [list "Tian probe at $net in $subckt: $title"] $header $body $overrides $control]
+    set text [concat [list "Tian probe at $net in $subckt: $title"] $header $body $overrides $extra $control]
     join $text \n
 }
 
@@ -509,6 +509,50 @@ proc start_nodesets {folder text mode value} {
         fail "$path holds no node voltages"
     }
     return $nodesets
+}
+
+# Held nodes: each named node is driven from the bench to the value it took in a start
+# run with one parameter changed, so the loop gain is taken with that part of the
+# circuit frozen in another state. The source has no AC value, so the node is also
+# still for the probe.
+proc hold_sources {nodesets nodes} {
+    set values [dict create]
+    foreach line $nodesets {
+        if {[regexp {^\.nodeset v\((.+)\)=(\S+)$} $line -> name number]} {
+            dict set values [string tolower $name] $number
+        }
+    }
+    set sources {}
+    set index 0
+    foreach node $nodes {
+        set node [string tolower $node]
+        if {![dict exists $values $node]} {
+            fail "held node $node is not in the start run"
+        }
+        incr index
+        lappend sources "vtian_hold$index $node 0 dc [dict get $values $node]"
+    }
+    return $sources
+}
+
+# every held node must sit where its source put it
+proc check_held {nodesets sources} {
+    set values [dict create]
+    foreach line $nodesets {
+        if {[regexp {^\.nodeset v\((.+)\)=(\S+)$} $line -> name number]} {
+            dict set values $name $number
+        }
+    }
+    foreach source $sources {
+        lassign $source -> node -> -> value
+        if {![dict exists $values $node]} {
+            fail "held node $node is missing from the start run"
+        }
+        set actual [dict get $values $node]
+        if {abs($actual - $value) > 1e-6} {
+            fail "held node $node sits at $actual V, not at $value V"
+        }
+    }
 }
 
 # one ngspice run in the folder, failing on any error line
@@ -702,6 +746,19 @@ proc main {arguments} {
         set start [list [list ramp $source] $value]
         set arguments [lreplace $arguments $at $at+1]
     }
+    set hold {}
+    set at [lsearch -exact $arguments --hold]
+    if {$at >= 0} {
+        if {![regexp {^(\w+)=(\S+)$} [lindex $arguments $at+1] -> parameter value]} {
+            fail "--hold takes PARAMETER=VALUE NODE\[,NODE...\], not '[lindex $arguments $at+1]'"
+        }
+        set nodes [split [lindex $arguments $at+2] ,]
+        if {[llength $nodes] == 0 || "" in $nodes || [string match -* [lindex $nodes 0]]} {
+            fail "--hold $parameter=$value names no node"
+        }
+        set hold [list $parameter $value $nodes]
+        set arguments [lreplace $arguments $at $at+2]
+    }
     set at [lsearch -exact $arguments --settle]
     if {$at >= 0} {
         if {[llength $start] > 0} {
@@ -711,7 +768,10 @@ proc main {arguments} {
         set arguments [lreplace $arguments $at $at+1]
     }
     if {[llength $arguments] < 4} {
-        fail "usage: tclsh tian.tcl \[--ramp SOURCE=VALUE | --settle SECONDS\] DECK SUBCKT NET INSTANCE \[INSTANCE ...\]"
+        fail "usage: tclsh tian.tcl \[--ramp SOURCE=VALUE | --settle SECONDS\] \[--hold PARAMETER=VALUE NODE\[,NODE...\]\] DECK SUBCKT NET INSTANCE \[INSTANCE ...\]"
+    }
+    if {[llength $hold] > 0 && [llength $start] == 0} {
+        fail "--hold needs --settle or --ramp for its start run"
     }
     set instances [lassign $arguments deck subckt net]
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -726,9 +786,20 @@ proc main {arguments} {
 
     set paths [list [file normalize $deck] $subckt $net $instances \
         [file normalize $::env(SIGNOFF_HEADER)] [file normalize $::env(SIGNOFF_NETLIST)]]
-    set text [build_deck {*}$paths]
+    set sources {}
+    if {[llength $hold] > 0} {
+        lassign $hold parameter value nodes
+        set text [build_deck {*}$paths {} [list ".param $parameter=$value"]]
+        set sources [hold_sources [start_nodesets $folder $text {*}$start] $nodes]
+        foreach suffix {spice log txt} {
+            file rename -force [file join $folder tian_start.$suffix] [file join $folder tian_hold.$suffix]
+        }
+    }
+    set text [build_deck {*}$paths {} $sources]
     if {[llength $start] > 0} {
-        set text [build_deck {*}$paths [start_nodesets $folder $text {*}$start]]
+        set nodesets [start_nodesets $folder $text {*}$start]
+        check_held $nodesets $sources
+        set text [build_deck {*}$paths $nodesets $sources]
     }
     lassign [run_ngspice $folder $text] voltage_rows current_rows
     set result [margins {*}[loop_gain $voltage_rows $current_rows]]

@@ -11,9 +11,10 @@ XMinvn en_hb en_h vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 * disabled: x to vdd, so the follower is off when the regulator starts again
 XMxoff x en_h vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1
 
-* disabled: the tracking filter is emptied, or a restart after full load
+* disabled: the tracking filters are emptied, or a restart after full load
 * would begin with full-load sinks and throw x to ground
 XMtoff itrack en_hb vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+XMtoft itail en_hb vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 XMpbn pbias ibias vss vss sg13_hv_nmos w=2u l=4u ng=1
 XMpbd pbias pbias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 
@@ -26,19 +27,36 @@ XMclp nclamp pbias vdd vdd sg13_hv_pmos w=3u l=4u ng=1
 XMcl2 nclamp nclamp ncl1 vss sg13_hv_nmos w=1u l=1u ng=1
 XMcl1 ncl1 ncl1 vss vss sg13_hv_nmos w=0.5u l=1u ng=1
 
-* one hundredth into a filtered replica diode
+* one hundredth into two filtered replica diodes
+* itrack feeds the folding sinks and the buffer, itail the tail. The sinks must carry
+* the tail at every moment of a load edge, or the pair's current lifts the folding
+* nodes and the amplifier rails, so itrack rises fast and falls slowly while itail
+* follows the load both ways.
 XMatt patt sdiode vss vss sg13_hv_nmos w=0.4u l=2u ng=1
 XMpa1 patt patt vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 XMpa2 itrack patt vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 XMtrk itrack itrack vss vss sg13_hv_nmos w=2u l=4u ng=1
 Xcf1 itrack vss cap_cmim w=65u l=82u
+XMpa3 itail patt vdd vdd sg13_hv_pmos w=4u l=2u ng=1
+XMtrt itail itail vss vss sg13_hv_nmos w=2u l=4u ng=1
+Xcf2 itail vss cap_cmim w=46u l=58u
 
-* tail: 140 nA static, 35 nA more in the high range, plus 6 itrack
+* fast attack of itrack
+* XMcmp, a copy of XMtrk, compares itrack with 0.8 of the replica current. While
+* itrack lags a rising load by more than about 8 mV, nattack rises and the follower
+* XMfa charges the filter with up to ten times the replica current. Settled or falling,
+* nattack sits at ground and XMtrk alone discharges the filter.
+XMpc nattack patt vdd vdd sg13_hv_pmos w=3.2u l=2u ng=1
+XMcmp nattack itrack vss vss sg13_hv_nmos w=2u l=4u ng=1
+XMpf nfast patt vdd vdd sg13_hv_pmos w=40u l=2u ng=4
+XMfa nfast nattack itrack vss sg13_hv_nmos w=2u l=1u ng=1
+
+* tail: 140 nA static, 35 nA more in the high range, plus 6 itail
 * a larger high-range leg put z1 too near the crossover at ff, 125 C and 50 uA
 XMts ptail ibias vss vss sg13_hv_nmos w=2.8u l=40u ng=1
 XMth ptail ibias nth vss sg13_hv_nmos w=0.7u l=40u ng=1
 XMthen nth hi_h1 vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-XMti ptail itrack vss vss sg13_hv_nmos w=12u l=4u ng=2
+XMti ptail itail vss vss sg13_hv_nmos w=12u l=4u ng=2
 XMtd ptail ptail vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 XMt tail ptail vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 

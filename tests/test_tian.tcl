@@ -430,6 +430,42 @@ test ramp-no-value {a ramp without its value} -body {
     failure loop.sp {--ramp vin loop out rf}
 } -match glob -result {1 0 {*--ramp takes SOURCE=VALUE*}}
 
+# held nodes
+
+test hold-known {a bias node held at its load=1 value gives the load=1 loop at load=2} -body {
+    lassign [loop_expected 1e-3] margin ugf gain
+    lassign [loop_expected 2e-3] double_margin double_ugf
+    set plain [dict get [run_tian loop_hold.sp {--settle 1e-5 held_loop out rf}] figures]
+    set run [run_tian loop_hold.sp {--settle 1e-5 --hold load=1 xdut.bias held_loop out rf}]
+    set figures [dict get $run figures]
+    set channel [open [file join [dict get $run folder] tian.spice] r]
+    set deck [read $channel]
+    close $channel
+    list [dict get $run code] \
+        [within [dict get $plain pm_deg] $double_margin 1.0] \
+        [relative [dict get $plain ugf_hz] $double_ugf 0.03] \
+        [within [dict get $figures pm_deg] $margin 1.0] \
+        [relative [dict get $figures ugf_hz] $ugf 0.03] \
+        [within [dict get $figures gain_db] $gain 0.1] \
+        [regexp -line {^vtian_hold1 xdut\.bias 0 dc (0\.99999|1\.0000)} $deck]
+} -result {0 1 1 1 1 1 1}
+
+test hold-unknown-node {a held node that is not in the deck} -body {
+    failure loop_hold.sp {--settle 1e-5 --hold load=1 xdut.nosuch held_loop out rf}
+} -match glob -result {1 0 {*held node xdut.nosuch is not in the start run*}}
+
+test hold-no-start {a hold without a start run} -body {
+    failure loop_hold.sp {--hold load=1 xdut.bias held_loop out rf}
+} -match glob -result {1 0 {*--hold needs --settle or --ramp*}}
+
+test hold-bad-parameter {a hold without its parameter value} -body {
+    failure loop_hold.sp {--settle 1e-5 --hold load xdut.bias held_loop out rf}
+} -match glob -result {1 0 {*--hold takes PARAMETER=VALUE*}}
+
+test hold-no-node {a hold that names no node} -body {
+    failure loop_hold.sp {--settle 1e-5 held_loop out rf --hold load=1}
+} -match glob -result {1 0 {*names no node*}}
+
 # summary, a skipped test counts as failed
 
 set passed $::tcltest::numTests(Passed)

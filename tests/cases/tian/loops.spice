@@ -22,3 +22,15 @@ x2 notch 0 out stage gm=1e-3 r=20k c=20p
 rf out fb 10k
 rg fb 0 10k
 .ends notch_loop
+
+* the two-pole loop with the output stage's gm set by a bias node that follows load
+.subckt held_loop inp out params: load=1
+vload drive 0 {load}
+rbias drive bias 1k
+x1 inp fb n1 stage gm=1e-3 r=200k c=1n
+b2 0 out i={1e-3 * v(bias) * v(n1)}
+r2 out 0 20k
+c2 out 0 20p
+rf out fb 10k
+rg fb 0 10k
+.ends held_loop
