@@ -18,14 +18,16 @@ XMtoft itail en_hb vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 XMpbn pbias ibias vss vss sg13_hv_nmos w=2u l=4u ng=1
 XMpbd pbias pbias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 
-* sense current into its diode, clamped near 60 uA
+* sense current into its diode, clamped near 93 uA
 * Past the clamp the tracked sinks would outgrow what the mirror can carry, and a
-* pass device held on would hold x down through them.
+* pass device held on would hold x down through them. The reference diodes are 2 um
+* long so the clamp stays above the 50 mA sense current at the cold corners too. With
+* 1 um it sat at 42 uA, and no share ever reached its full-load value.
 XMclamp isense nclamp sdiode vss sg13_hv_nmos w=40u l=1u ng=4
 XMsd sdiode sdiode vss vss sg13_hv_nmos w=20u l=1u ng=2
 XMclp nclamp pbias vdd vdd sg13_hv_pmos w=3u l=4u ng=1
-XMcl2 nclamp nclamp ncl1 vss sg13_hv_nmos w=1u l=1u ng=1
-XMcl1 ncl1 ncl1 vss vss sg13_hv_nmos w=0.5u l=1u ng=1
+XMcl2 nclamp nclamp ncl1 vss sg13_hv_nmos w=1u l=2u ng=1
+XMcl1 ncl1 ncl1 vss vss sg13_hv_nmos w=0.5u l=2u ng=1
 
 * one hundredth into two filtered replica diodes
 * itrack feeds the folding sinks and the buffer, itail the tail. The sinks must carry
