@@ -30,10 +30,10 @@ XMcl2 nclamp nclamp ncl1 vss sg13_hv_nmos w=1u l=2u ng=1
 XMcl1 ncl1 ncl1 vss vss sg13_hv_nmos w=0.5u l=2u ng=1
 
 * one hundredth into two filtered replica diodes
-* itrack feeds the folding sinks and the buffer, itail the tail. The sinks must carry
-* the tail at every moment of a load edge, or the pair's current lifts the folding
-* nodes and the amplifier rails, so itrack rises fast and falls slowly while itail
-* follows the load both ways.
+* itrack feeds the buffer and rises fast, itail the tail and the folding sinks and
+* follows the load both ways. The sinks share the tail's node because they must carry
+* the tail through every load edge, or the pair's current lifts the folding nodes and
+* the amplifier rails.
 XMatt patt sdiode vss vss sg13_hv_nmos w=0.4u l=2u ng=1
 XMpa1 patt patt vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 XMpa2 itrack patt vdd vdd sg13_hv_pmos w=4u l=2u ng=1
@@ -66,13 +66,16 @@ XMt tail ptail vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 XMinp fold inp tail tail sg13_hv_pmos w=40u l=2u ng=4
 XMinn casc inn tail tail sg13_hv_pmos w=40u l=2u ng=4
 
-* folding sinks, 200 nA static plus 20 itrack, 15.6 uA at 50 mA at tt
+* folding sinks, 200 nA static plus 20 itail, 15.6 uA at 50 mA at tt
 * Their mismatch over gm1 is input offset at full load, so they carry only what the
 * pole of casc with Cc needs.
 XMsds fold ibias vss vss sg13_hv_nmos w=4u l=40u ng=1
 XMsxs casc ibias vss vss sg13_hv_nmos w=4u l=40u ng=1
-XMsdi fold itrack vss vss sg13_hv_nmos w=40u l=4u ng=4
-XMsxi casc itrack vss vss sg13_hv_nmos w=40u l=4u ng=4
+* The sinks do not take the fast node. A fast rise moves casc by the cascode's change
+* of Vgs at once, and Cc turns that into a current that lifts x in the middle of the
+* undershoot.
+XMsdi fold itail vss vss sg13_hv_nmos w=40u l=4u ng=4
+XMsxi casc itail vss vss sg13_hv_nmos w=40u l=4u ng=4
 
 * slew boost for errors beyond about 15 mV at fb
 * Each side's share of a 1 uA pair is compared with 0.6 uA, and only the excess is
