@@ -238,17 +238,146 @@ milliamps to hold the gate at x plus one Vsg, so a pull-up on the gate would hav
 it. The limit pulls x up instead, and the follower lifts the gate. This needed a
 ``limit`` port through ``ldo_core``.
 
-**Tracking lags a load edge.** Holding the tracking at its 0.5 mA value with 50 mA in the
-pass device gave 23.9 degrees at ss_cold, 5 mOhm. Held one share at a time, the
-buffer's gave 47 degrees, the tail's 52.5 and the folding sinks' a railed amplifier,
-because the pair's full-load tail then exceeds what the sinks carry. A split tracking was
-built on a scratch branch: a node for the folding sinks and buffer that rises fast
-(a comparator against 0.8 of the replica current and a follower that charges the filter
-with up to ten times it) and falls through the filter, and a separate filtered node for
-the tail that follows the load both ways. With the lagging node held, it gave 52.4 and
-69.5 degrees at ss_cold (5 and 50 mOhm), and after the step up at ss_cold the pass gate
-rang for about 1.5 cycles in place of 3. It was run at ss_cold only and is not taken
-yet.
+**Tracking lags a load edge.** The tracking filter takes about 5 us to follow a load
+step, so for those microseconds the loop runs with the pass device at one load and the
+amplifier and buffer biased for the other. Holding the tracking at its 0.5 mA value with
+50 mA in the pass device gave 23.9 degrees at ss_cold, 5 mOhm, and the pass gate rang
+for 3 to 4 cycles at 1.7 MHz after the step up. Held one share at a time, the buffer's
+gave 47 degrees, the tail's 52.5 and the folding sinks' a railed amplifier, because the
+pair's full-load tail then exceeds what the sinks carry. After a release the tail keeps
+its full-load gm1 while gm_p has fallen, so z1 sits above the crossover.
+
+The replica now feeds two filtered nodes. ``itrack`` (8 pF) biases the buffer's tracked
+legs. It rises fast, because a copy of its diode compares it with 0.8 of the replica
+current and, while it lags, a follower charges the filter with up to ten times that
+current. It falls through its diode alone. ``itail`` (4 pF) biases the tail and both
+tracked folding sinks and follows the load both ways, so the sinks always carry the
+tail. At tt it reaches 90 % of its new value 2.4 us after the 0.5 to 50 mA edge, and
+``itrack`` 0.6 us after it (scratch transients of ``tran_hi``).
+
+The stability runs hold the node that lags at the value it takes at the other load
+(``tian.tcl --hold``, which takes the value from a start-up run with the load changed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Load in the pass device
+     - Held at the other load's value
+   * - pm_held_rise
+     - 50 mA
+     - ``itail`` (tail and folding sinks)
+   * - pm_held_fall
+     - 0.5 mA
+     - ``itrack`` (buffer)
+   * - pm_held_fall_tail
+     - 0.5 mA
+     - ``itrack`` and ``itail``, the state of the first microseconds after a release
+
+**The sense clamp stopped the tracking short of full load.** The clamp on the sense
+current was meant to sit near 60 uA. A DC run of ldo_ea alone with isense held at 1.8 V
+gave 42 uA at tt, 32 uA at ss_cold and 51 uA at ff_hot, so at 50 mA every share
+stopped short of its full-load value at tt and at the cold corners (64 % at ss_cold). The clamp's
+reference diodes are now 2 um long in place of 1 um, which gave 93, 77 and 104 uA. On a
+scratch copy at ss_cold, 50 mA, 5 mOhm this took the high range margin from 49.9 to
+54.4 degrees, and the held rise case from 53.3 to 57.5 degrees.
+
+Attempts on the held cases (scratch copies run with ``tian.tcl`` and ``tran_hi`` decks
+unless a ``signoff sim`` run is named):
+
+1. Folding sinks and buffer on the fast node, tail on ``itail``, as first built on a
+   scratch branch. With only ``itail`` held, the rise case gave 57.5 degrees at ss_cold,
+   75.4 at tt and 86.7 at ff_hot. The undershoot of ``tran_hi`` rose from 14.2 to
+   20.7 mV at tt and reached 43.7 mV at ff_hot, 5 mOhm (``signoff sim`` of the circuit
+   of commit 13a7029), over the 40 mV limit. The sinks' fast rise moves casc by the cascode's change
+   of Vgs within 0.6 us, and Cc turns that into a current that lifts x, so the pass gate
+   jumped 370 mV up in the middle of the undershoot.
+2. The fast node's charging current cut from ten to three times the replica current. The
+   gate still jumped 200 mV, and the undershoot at tt was 18.6 mV.
+3. An 8 pF cmim from ``itrack`` to the diode-side folding node, to inject the opposite
+   charge there. It overcorrected, and the pass gate swung 1.4 V at ff_hot with a 57.8 mV
+   undershoot.
+4. The folding sinks moved to ``itail``, which is the design now (commit 7e53e11). The
+   undershoot went back to 14.9 mV at tt and 33.9 mV at ff_hot. The rise case, now with
+   the sinks held as well as the tail, gave 26.4 degrees at ss_cold and 44.0 at tt,
+   because the pole of casc with Cc falls with the sinks' current. In a scratch
+   transient at ss_cold the pass gate's ring after the step up still dies out faster
+   than before the change (peaks of 107, 45, 26 and 22 mV against 107, 52, 51 and
+   21 mV), because the buffer now keeps up.
+
+The rows on commit 7e53e11, from ``signoff sim`` of the schematic (ldo and review
+configurations, 5 and 50 mOhm, worst of the two), are below. The phase margin at 50 mA
+and 5 mOhm at ss_cold rose from 49.8 to 56.4 degrees with the clamp change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - pm_hi, worst (deg)
+     - 65.4
+     - 56.4
+     - 71.0
+     - 77.9
+     - 62.6
+   * - buffer_pm, worst (deg)
+     - 65.0
+     - 62.7
+     - 70.9
+     - 68.3
+     - 63.6
+   * - undershoot_hi (mV)
+     - 14.9
+     - 9.8
+     - 23.0
+     - 33.9
+     - 13.7
+   * - overshoot_hi (mV)
+     - 17.5
+     - 15.4
+     - 23.9
+     - 23.3
+     - 14.3
+   * - pm_held_rise (deg)
+     - 44.0
+     - 26.4
+     - 48.0
+     - 59.0
+     - 48.6
+   * - pm_held_fall (deg)
+     - 88.7
+     - 85.2
+     - 88.3
+     - 80.9
+     - 88.3
+   * - pm_held_fall_tail (deg)
+     - 43.5
+     - 55.4
+     - 41.7
+     - 34.1
+     - 39.1
+
+At tt, ss_cold and ff_hot stab_lo, tran_lo and psr were run as well and met (pm_lo at
+least 68.8 degrees, undershoot_lo at most 25.2 mV at ff_hot, psr at least 42.7 dB). At
+ss_hot and ff_cold only stab_hi, buffer_loop, tran_hi and the held rows were run.
+
+The fall case with both nodes held is the double integrator of the plan's review.
+With the tail at six times the replica it gave 43.5 degrees at tt and 34.1 at ff_hot
+(``signoff sim`` on commit 13a7029). With the tail at four times it gave 49.4, 44.6 and
+40.0 degrees at tt, ff_cold and ff_hot, and at twice the replica 51.9 degrees at ff_hot.
+Cutting the tail to twice the replica cuts gm1 at full load by about 2.5 times, and the
+folding sinks' mismatch over gm1 then comes to about 9 mV of output sigma at 50 mA by
+hand estimate, against the 4.5 mV target, so the tail stays at six times.
+
+Raising the buffer's tracked legs from 4 to 12 and 24 times the replica gave 51.7 and
+52.9 degrees at ss_cold, 50 mA (from 49.9, before the clamp change). It was not taken.
+The shunt device carries the 1 uA difference between the pull-up and the follower's
+sink, and at 24 times the two tracked legs carry about 12 uA each, so their mismatch
+would come within 3 sigma of starving the shunt.
 
 Crossings
 ---------

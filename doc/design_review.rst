@@ -170,10 +170,17 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
        after the step up, and after a release z1 sits above the crossover. Includes C1
        (the tail follows the load both ways).
      - serious
-     - Open. A split tracking (a fast-attack node for the folding sinks and buffer, a
-       separate node for the tail) and a probe option that holds the tracking nodes
-       were built on a scratch branch and run at ss_cold only (design notes).
-     - not yet; listed in signoff/pending
+     - Partly fixed. The sense clamp now passes the full-load sense current at every
+       corner (it stopped at 32 uA at ss_cold). The buffer's share rises fast and falls
+       slowly on a node of its own. The tail and the folding sinks share a node that
+       follows the load both ways, so the sinks always carry the tail. The plan's fast
+       sinks were built and lifted x through Cc in the middle of the undershoot (43.7 mV
+       at ff_hot), so they were not kept. The step up with the tail and sinks still
+       lagging, and the first microseconds after a release with the tail still high,
+       stay below 45 degrees at some corners (design notes).
+     - ``review`` pm_held_rise, pm_held_fall, pm_held_fall_tail at every corner
+       (pm_held_rise and pm_held_fall_tail listed in signoff/pending); ``ldo`` stab_hi,
+       tran_hi
    * - R22
      - A range change kicks ibias and the detector's gate (28.7 mV at ss_cold).
      - minor

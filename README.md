@@ -60,13 +60,15 @@ pass gate is (Cc + gm Rf Cf) / C_x. On a falling edge it lifts that sink's gate 
 100 mV, which multiplies its current in weak inversion and pulls x, and so the pass gate,
 down quickly.
 
-The sense device (1/1000 of the pass device) feeds a diode whose current is divided by 100
-into a replica diode filtered by 8 pF. The tail, the folding sinks and the buffer take
-shares of this filtered current, so gm1 and the cascode pole follow the pass device's gm
-while the tracking stays well below the crossover. A slew boost steps in beyond about
-15 mV at fb, so start-up is not paced by the small tail. With en low the pass gate and x
-are pulled to vdd, the tracking filter is emptied and an NMOS pulls vout down. The level
-shifters force every output low while vcore is absent.
+The sense device (1/1000 of the pass device) feeds a diode, clamped near 93 uA, whose
+current is divided by 100 into two filtered replica diodes. The tail and the folding
+sinks take shares of one (4 pF), which follows the load both ways, so gm1 and the
+cascode pole follow the pass device's gm. The buffer takes its share of the other (8 pF),
+which a comparator and a follower charge quickly on a rising load and which falls
+through its diode alone, so the pass gate pole keeps up with a step up. A slew boost
+steps in beyond about 15 mV at fb, so start-up is not paced by the small tail. With en
+low the pass gate and x are pulled to vdd, the tracking filters are emptied and an NMOS
+pulls vout down. The level shifters force every output low while vcore is absent.
 
 Three paths act only outside the settled window. ldo_sink compares fb with vref through
 a PMOS pair with 40 kOhm of rppd in the source of its vref side, so it trips 20 mV above
@@ -168,7 +170,8 @@ shortest benches at the crossings beyond the five corners, outside CI.
 Everything in signoff/pending: the static-error rows and the settled-slope rows, the
 review's restart peak at ss_hot, the recovery after start-up and after the low range
 release, the inrush at ff, the detector-sign mark, the offset budget, the detector's
-blanking, the tracking change with its held stability runs, the bias decoupling, the
-operating-point table, the layout margins and crossings, the drawn core and its rule
-checks, the real-number model, the range controller with its bench and flow, the planted
-faults for the model, the layout and the logic, and the datasheet.
+blanking, the held-tracking rows (the step up with the tail and sinks lagging, and the
+first microseconds after a release), the bias decoupling, the operating-point table,
+the layout margins and crossings, the drawn core and its rule checks, the real-number
+model, the range controller with its bench and flow, the planted faults for the model,
+the layout and the logic, and the datasheet.
