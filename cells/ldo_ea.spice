@@ -66,7 +66,7 @@ XMt tail ptail vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 XMinp fold inp tail tail sg13_hv_pmos w=40u l=2u ng=4
 XMinn casc inn tail tail sg13_hv_pmos w=40u l=2u ng=4
 
-* folding sinks, 200 nA static plus 20 itail, 15.6 uA at 50 mA at tt
+* folding sinks, 200 nA static plus 20 itail, 17.8 uA at 50 mA at tt
 * Their mismatch over gm1 is input offset at full load, so they carry only what the
 * pole of casc with Cc needs.
 XMsds fold ibias vss vss sg13_hv_nmos w=4u l=40u ng=1
