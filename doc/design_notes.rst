@@ -363,7 +363,14 @@ and 5 mOhm at ss_cold rose from 49.8 to 56.4 degrees with the clamp change.
 
 At tt, ss_cold and ff_hot stab_lo, tran_lo and psr were run as well and met (pm_lo at
 least 68.8 degrees, undershoot_lo at most 25.2 mV at ff_hot, psr at least 42.7 dB). At
-ss_hot and ff_cold only stab_hi, buffer_loop, tran_hi and the held rows were run.
+ss_hot and ff_cold only stab_hi, buffer_loop, tran_hi and the held rows were run. The
+quiescent current at tt is 45.9 uA in the high range and 34.1 uA in the low range.
+
+The higher clamp lets the tracked sinks carry up to about 40 uA when the pass device is
+held on, so start-up and the current limit were rerun on commit 7e53e11. The output
+reached 1.1974 V in ``func`` at ss_cold, and the current into a short was 82.9 mA at
+ff_cold and 121.3 mA at ss_hot (review configuration). The other corners of these
+benches, and the sequence, recovery and inrush benches, were not rerun.
 
 The fall case with both nodes held is the double integrator of the plan's review.
 With the tail at six times the replica it gave 43.5 degrees at tt and 34.1 at ff_hot
