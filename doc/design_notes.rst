@@ -622,6 +622,30 @@ held within 0.1 mV from 450 us to 1000 us in plain ngspice runs of ``recover_sta
 corners on this machine (about 107 s before), and every sample's sink current stayed
 below 2 pA.
 
+Operating points
+----------------
+
+``make op`` runs benches/op.tcl through signoff/sweeps/op.toml at tt, ss_cold and ff_hot.
+It powers the regulator up in the high range with 50 uA of load, and again with 50 mA,
+lets each run for 600 us, and reads every core transistor's current, gm/Id and headroom
+at the end. Headroom is |Vds| less the model's |Vdsat|. Switches (enable inverters,
+range-leg switches, the blanking switch) sit in triode on purpose and devices that carry
+only leakage have no meaningful saturation voltage, so both read negative. Each table
+names the commit it ran on.
+
+.. include:: op_table.rst
+
+Rule checks of our own
+----------------------
+
+layout/rules.py measures two of the kit's rules on a drawn cell: every part of an N+ area
+outside an NWell within 20 um of a substrate tie (LU.b, read as every part rather than
+every shape), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. It
+prints the count of each and their sum as ``rule_violations``. tests/test_rules.py draws
+small layouts (one violation of each rule, the same layout made legal, a short run, a
+missing, a garbled and a wrong cell) and is part of ``make test``. The core is not drawn
+yet, so the script has no row to feed.
+
 Crossings
 ---------
 

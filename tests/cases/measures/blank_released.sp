@@ -12,6 +12,7 @@ xcore core_fixture
 .ends
 xdut top_fixture
 
+.param t_step=100u
 .tran 100n 102u
 .include ../../../benches/blank.inc
 .end
