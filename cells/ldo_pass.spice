@@ -20,9 +20,9 @@ XMpass drain gate source source sg13_hv_pmos w=1700u l=0.45u ng=1000   ; 50 mA a
 XMsense isense gate source source sg13_hv_pmos w=1.7u l=0.45u ng=1   ; K = 1000
 
 * current limit
-* A sense finger of its own, because the amplifier's sense device is held near 60 uA by
+* A sense finger of its own, because the amplifier's sense device is held near 93 uA by
 * its clamp. Its current is divided by 11 and compared with 10 uA from the bias, so the
-* limit sits at 83 mA at tt, and limit falls to pull x, and so the pass gate, up.
+* limit sits at 94 mA at tt, and limit falls to pull x, and so the pass gate, up.
 * The comparison runs at 10 uA rather than 1 uA so that limit falls fast enough to catch
 * the pass gate at enable, and the divider uses the same 10 um fingers on both sides.
 XMlsense lsense gate source source sg13_hv_pmos w=1.7u l=0.45u ng=1   ; K = 1000

@@ -203,7 +203,9 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
    * - R23
      - Comments and notes disagree with the simulation.
      - minor
-     - Partly mended (the README's step level and wording). The operating-point table
-       (make op) is not made yet.
-     - listed in signoff/pending
+     - The comments named in the finding and the README's step level and wording are
+       mended, and ``make op`` writes each core device's current, gm/Id and headroom at
+       tt, ss_cold and ff_hot into the design notes. The comments' currents were not
+       all compared with that table yet.
+     - ``make op`` (design notes, Operating points)
 
