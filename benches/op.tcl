@@ -115,11 +115,12 @@ proc read_rows {log devices} {
 }
 
 # current, gm/Id and headroom past saturation, magnitudes for either polarity
+# A device cut off to exactly zero current (a soft-start device with its gate at vdd) reads as off.
 proc device_figures {values} {
     lassign $values ids gm vds vdss
     set ids [expr {abs($ids)}]
-    if {$ids <= 0} {
-        fail "a device carries no current"
+    if {$ids == 0} {
+        return {0 off off}
     }
     list [expr {$ids * 1e6}] [expr {abs($gm) / $ids}] [expr {abs($vds) - abs($vdss)}]
 }
@@ -147,7 +148,11 @@ proc main {} {
         foreach device $devices {
             set path [lindex $device 0]
             lassign [device_figures [dict get $rows $case $path]] current ratio headroom
-            puts $channel [format "%s %s %.4g %.3g %.3f" $case $path $current $ratio $headroom]
+            if {$ratio eq "off"} {
+                puts $channel "$case $path 0 off off"
+            } else {
+                puts $channel [format "%s %s %.4g %.3g %.3f" $case $path $current $ratio $headroom]
+            }
         }
     }
     close $channel

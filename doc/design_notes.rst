@@ -622,6 +622,32 @@ held within 0.1 mV from 450 us to 1000 us in plain ngspice runs of ``recover_sta
 corners on this machine (about 107 s before), and every sample's sink current stayed
 below 2 pA.
 
+Merged circuit
+--------------
+
+The detector's balance and blanking, the soft-start with the faster current limit, and
+the split tracking were built apart and first run together on commit 24d18ee
+(``signoff sim`` of the schematic at the five corners, no layout).
+
+**The detector bench met the soft-start.** x rose only 26 to 99 mV for the 30 mV step,
+where each change alone gave 308 mV or more at worst. The bench stepped vsense 70 us after
+enable, when the soft-start ramp was just at vref and its device still shared the vref
+side of the pair. The step now comes at 200 us, when the ramp is about 0.9 V above vref,
+and x rises 317 mV at ss_hot and up to 785 mV at ff_cold. The blanking window in
+benches/blank.inc follows the step time.
+
+**Light-load recovery.** With the balance sink on the stage's input the light-load level
+no longer sits below the 5 mA level, so the output does not have to come down after the
+ramp. ``recover_start`` gave 0.05 to 0.84 mV at the five corners, against 2.2 to 5.6 mV
+with the soft-start alone, and ``recover_lo`` 0.01 to 0.96 mV except at ff_hot (6.47 mV),
+where pass leakage carries most of the 50 uA load and the low range level sits above the
+5 mA level. The same level gives the remaining slopes of ``dc`` (2.28 mV per 100 us at
+ff_hot, 3.6 V) and ``tran_lo`` (0.54 at ff_hot). The 30-sample ``dc`` run spread further
+than with the detector change alone (6 of 150 outside, 1.1732 to 1.2325 V, against 2 of
+149), with the worst on the low range 50 uA point. The tracking change moved the folding
+sinks onto the tail's node and raised the sense clamp, which the budget of commit 972cba7
+did not include, so ``make budget`` was run again on the merged circuit.
+
 Operating points
 ----------------
 

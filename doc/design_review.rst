@@ -128,7 +128,7 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
        the two sinks' own mismatch is offset and the systematic part is gone (1.2001 V at
        the first point, was 1.1899 V), and the PMOS mirror is 160u/4u. The 30-sample run
        at tt gave 2 of 149 values outside (1.1779 to 1.2260 V, one sample at 5 mA).
-       The mismatch budget gives 15.0 and 17.2 mV of output sigma at 50 uA, mostly the
+       The mismatch budget gives 14.9 and 17.7 mV of output sigma at 50 uA, mostly the
        detector's sinks, and 6.5 to 7.9 mV at 5 and 50 mA, mostly the tracked folding
        sinks. Cutting the sinks' current cost the detector its bandwidth (six variants in
        the design notes). The 200-sample run is not made.

@@ -1,4 +1,4 @@
-Output sigma in mV from ``make budget`` on commit 972cba7, schematic, tt, 3.3 V, 27 C. Nominal output: 1.2001, 1.2000, 1.1997, 1.2001, 1.2002 V.
+Output sigma in mV from ``make budget`` on commit 81f78f3, schematic, tt, 3.3 V, 27 C. Nominal output: 1.2001, 1.2000, 1.1997, 1.2001, 1.2002 V.
 
 .. list-table::
    :header-rows: 1
@@ -26,23 +26,23 @@ Output sigma in mV from ``make budget`` on commit 972cba7, schematic, tt, 3.3 V,
      - 0.25
      - 0.07
      - 0.26
-     - 1.46
+     - 1.57
    * - Folding sinks, tracked
      - XMsdi 40u/4u (pair)
      - 0.55
-     - 0.98
+     - 0.94
      - 6.44
-     - 5.98
+     - 5.95
      - 6.62
-     - 1.49
+     - 1.20
    * - Detector and balance sinks
      - XMspike 10u/4u (pair)
      - 1.11
-     - 14.39
-     - 3.21
-     - 0.91
+     - 14.28
+     - 3.20
+     - 0.84
      - 3.29
-     - 16.41
+     - 16.90
    * - Detector stage device
      - XMtia 80u/1u
      - 0.78
@@ -54,11 +54,11 @@ Output sigma in mV from ``make budget`` on commit 972cba7, schematic, tt, 3.3 V,
    * - PMOS mirror
      - XMmc 160u/4u (pair)
      - 0.18
-     - 3.79
+     - 3.75
      - 2.40
-     - 1.96
+     - 1.94
      - 2.47
-     - 4.49
+     - 4.56
    * - PMOS mirror cascodes
      - XMmd 40u/0.5u (pair)
      - 1.01
@@ -78,8 +78,8 @@ Output sigma in mV from ``make budget`` on commit 972cba7, schematic, tt, 3.3 V,
    * - Total
      - 
      - 
-     - 15.02
+     - 14.91
      - 7.72
-     - 6.51
+     - 6.47
      - 7.93
-     - 17.20
+     - 17.67

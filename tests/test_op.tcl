@@ -46,9 +46,9 @@ test figures-cases {each load keeps its own row, and a device out of saturation 
     format "%.1f %.3f %.1f %.3f" [lindex $light 0] [lindex $light 2] [lindex $full 0] [lindex $full 2]
 } -result {4.0 1.300 40.0 -0.200}
 
-test figures-no-current {a device with no current fails rather than dividing by zero} -body {
-    device_figures {0 1e-6 0.5 0.1 0.5 0.4}
-} -returnCodes error -match glob -result {*no current*}
+test figures-off {a device cut off to zero current reads as off, not as a division by zero} -body {
+    device_figures {0 1e-12 0.5 0.1 -2.1 0.6}
+} -result {0 off off}
 
 # broken input
 
