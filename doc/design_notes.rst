@@ -197,12 +197,12 @@ and names the commit it ran on.
 
 The target is 4.5 mV at every point. Two groups miss it. At 50 uA the detector's sinks
 dominate (attempts 5 and 6 above). At 5 and 50 mA the tracked folding sinks (XMsdi,
-XMsxi, 40u/4u) give 6 to 6.6 mV, because they carry 20 times the tracking current
+XMsxi, 40u/4u) give 6.0 to 6.6 mV, because they carry 20 times the tracking current
 against 6 times in the tail, so their gm is about four times gm1. In weak inversion only
-their area helps: 80u/8u would halve it. The 30-sample run of attempt 5 spread by
-10.9 and 11.2 mV at the 50 uA points, less than the budget's 15.0 and 17.2 mV, while at
-5 and 50 mA the two agree within 0.3 mV, so at light load the budget is the more
-pessimistic of the two.
+their area helps: 80u/8u would halve it. On commit 972cba7, before the tracking change,
+the budget gave 15.0 and 17.2 mV at the 50 uA points and the 30-sample run of attempt 5
+spread by 10.9 and 11.2 mV there, while at 5 and 50 mA the two agreed within 0.3 mV, so
+at light load the budget is the more pessimistic of the two.
 
 Benches and measurement
 -----------------------
