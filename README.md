@@ -11,9 +11,10 @@ Two pins select the range: the low range covers 50 uA to 5 mA, the high range 50
 50 mA.
 
 This is the second transistor cut. Every analog block is a hand-written SPICE subcircuit
-and every figure below comes from the schematic. It adds an output sink, a clamp on x
-and a current limit to the first cut. The drawn core, the real-number model, the range
-controller and its flow are not built yet (see Open items).
+and every figure below comes from the schematic. Beyond the first cut it has an output
+sink, a clamp on x, a current limit, a soft-start, blanking of the detector at enable, a
+bypassed bias node and a split load tracking. The drawn core, the real-number model, the
+range controller and its flow are not built yet (see Open items).
 
 ## Block diagram
 
@@ -70,12 +71,19 @@ steps in beyond about 15 mV at fb, so start-up is not paced by the small tail. W
 low the pass gate and x are pulled to vdd, the tracking filters are emptied and an NMOS
 pulls vout down. The level shifters force every output low while vcore is absent.
 
-Three paths act only outside the settled window. ldo_sink compares fb with vref through
+Four paths act only outside the settled window. ldo_sink compares fb with vref through
 a PMOS pair with 40 kOhm of rppd in the source of its vref side, so it trips 20 mV above
 the settled point at fb (0.5 uA times 40 kOhm) and then sinks milliamps from vout. A
 PMOS clamp stops x about one Vsg below vdd, so x does not wind up while the pass device
-is off. A second 1/1000 sense finger of the pass device is compared with 220 times the
-bias current, and past about 110 mA it pulls x up, so the follower lifts the pass gate.
+is off. A second 1/1000 sense finger of the pass device is divided by 11 and compared
+with 10 uA from the bias, and past about 94 mA at tt it pulls x up, so the follower lifts
+the pass gate. At enable a 3.3 pF cmim in ldo_sink charges from about 29 nA (the ramp),
+and a device beside the vref side of the input pair, and one beside the boost pair, lets
+the lower of ramp and vref set the loop, so the output follows the ramp to 1.2 V in
+about 65 us instead of overshooting. The detector's Rf is shorted at enable until a
+small cmim charged from the detector's own bias passes an inverter's threshold, so the
+bias coming up cannot pull x to ground, and ibias is bypassed by a 2.4 pF cmim behind
+10 kOhm so that a range change does not kick the detector.
 
 ## Results
 
@@ -159,18 +167,19 @@ shortest benches at the crossings beyond the five corners, outside CI.
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block; ldo_ls.spice is typed out by scripts/ldo_ls.tcl |
-| benches | ngspice decks, the Tian probe (tian.tcl) and the SOA count (soa_count.tcl) |
+| benches | ngspice decks, the Tian probe (tian.tcl), the SOA count (soa_count.tcl) and the core operating points (op.tcl) |
 | signoff | the locked limits, the configurations and the open items |
 | tests | tests of the measurements, their cases, and the planted fault |
-| scripts | the shifter netlist writer, the plot script and the mismatch budget |
+| scripts | the shifter netlist writer, the plot script, the mismatch budget and the operating-point table |
+| layout | our own measurement of LU.b and the wide-metal spacing rules (no core drawn yet) |
 | doc | design review, design notes, plots |
 
 ## Open items
 
-Everything in signoff/pending: the static-error rows and the settled-slope rows, the
-recovery after start-up and after the low range release, the offset budget, the
-held-tracking rows (the step up with the tail and sinks lagging, and the first
-microseconds after a release), the operating-point table, the layout margins and
-crossings, the drawn core and its rule checks, the real-number model, the range
-controller with its bench and flow, the planted faults for the model, the layout and the
-logic, and the datasheet.
+Everything in signoff/pending: the static output over mismatch, the settled slopes of
+dc and tran_lo and the recovery after the low range release at ff_hot, the offset
+budget's 4.5 mV target and the 200-sample run, the held-tracking rows (the step up with
+the tail and sinks lagging, and the first microseconds after a release), the layout
+margins and crossings, the drawn core and its rule checks, the real-number model, the
+range controller with its bench and flow, the planted faults for the model, the layout
+and the logic, and the datasheet.
