@@ -89,33 +89,41 @@ bias coming up cannot pull x to ground, and ibias is bypassed by a 2.4 pF cmim b
 
 All figures are from the transistor schematic with estimated wire loads, over the five
 corners of the specification (tt; ss at -40 and 125 C and 3.0 V; ff at -40 and 125 C and
-3.6 V). They come from `bash .ci/run` on a clean clone of commit 1cdc848 with an empty
-HOME. Two changes came after that run: the quiescent bench adds the capacitor's current
-back (without it the high range read -3.9 uA while the start-up overshoot drained), and
-comments and docs. The quiescent figures below are from `signoff sim signoff/ldo.toml iq
---corner tt` on the changed bench and are marked (sim). The landing's own CI signs them.
+3.6 V). They come from `bash .ci/run` on a clean clone of commit 3d473ac with an empty
+HOME. The commits after it change only documents.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| High range undershoot, 0.5 to 50 mA | 40 mV | 12.6 to 14.2 mV | 30.4 mV | ff_hot, 50 mOhm | met |
-| High range overshoot | 40 mV | 16.0 to 16.5 mV | 22.5 mV | ss_hot, 5 mOhm | met |
-| Low range undershoot, 50 uA to 5 mA | 30 mV | 13.5 mV | 23.0 mV | ff_hot, 50 mOhm | met |
-| Low range overshoot | 30 mV | 5.4 mV | 9.4 mV | ff_hot, 5 mOhm | met |
-| High range phase margin | 45 deg | 64.5 deg | 49.8 deg | ss_cold, 50 mA, 5 mOhm | met |
-| Low range phase margin | 45 deg | 67.9 deg | 65.0 deg | ff_cold, 50 uA, 5 mOhm | met |
-| Buffer local loop phase margin | 45 deg | 65.9 deg | 62.5 deg | ss_cold, 50 mA | met |
-| Supply rejection, 100 kHz, 50 mA | 26 dB | 45.9 dB | 42.0 dB | ss_hot | met |
-| High range quiescent current | 200 uA | 46.7 uA (sim) | | tt | met |
-| Low range quiescent current | 40 uA | 34.0 uA (sim) | | tt | met |
-| Static output, line, load, corners | 1.2 V, 2 % | 1.1885 to 1.1990 V | 1.2292 V | ss_hot, 3.0 V | unmet, listed (1 of 50 outside) |
-| Static output, 30 mismatch samples | 1.2 V, 2 % | 1.174 to 1.2321 V | 7 of 150 outside | tt | unmet, listed |
-| Regulates after power-up, 5 mA | 1.2 V, 2 % | 1.1970 V | 1.1968 V | ss_hot | met |
-| Range change under 5 mA (stretch) | 30 mV | 14.5 mV | 25.0 mV | ss_cold | met |
+| High range undershoot, 0.5 to 50 mA | 40 mV | 12.4 to 14.2 mV | 28.9 mV | ff_hot, 5 mOhm | met |
+| High range overshoot | 40 mV | 14.4 to 15.1 mV | 20.8 mV | ss_hot, 5 mOhm | met |
+| Low range undershoot, 50 uA to 5 mA | 30 mV | 6.6 mV | 22.8 mV | ff_hot, 50 mOhm | met |
+| Low range overshoot | 30 mV | 5.1 mV | 12.1 mV | ff_hot, 5 mOhm | met |
+| High range phase margin | 45 deg | 63.9 deg | 49.9 deg | ss_cold, 50 mA, 5 mOhm | met |
+| Low range phase margin | 45 deg | 69.1 deg | 66.6 deg | ff_cold, 50 uA, 5 mOhm | met |
+| Buffer local loop phase margin | 45 deg | 68.0 deg | 66.3 deg | ss_cold, 50 mA | met |
+| Supply rejection, 100 kHz, 50 mA | 26 dB | 45.6 dB | 41.7 dB | ss_hot | met |
+| High range quiescent current | 200 uA | 43.9 uA | | tt | met |
+| Low range quiescent current | 40 uA | 31.7 uA | | tt | met |
+| Static output, line, load, corners | 1.2 V, 2 % | 1.1997 to 1.2003 V | 1.2163 V | ff_hot, 3.6 V | met |
+| Static output, 30 mismatch samples | 1.2 V, 2 % | 1.1732 to 1.2325 V | 6 of 150 outside | tt | unmet, listed |
+| Regulates after power-up, 5 mA | 1.2 V, 2 % | 1.2000 V | 1.1999 V | ff_hot | met |
+| Range change under 5 mA (stretch) | 30 mV | 4.6 mV | 4.9 mV | ss_cold | met |
 
-The step figures are now the worst deviation either way after each edge, from the level
+The step figures are the worst deviation either way after each edge, from the level
 settled before it, and every static, step and quiescent window prints the slope of vout.
-Those slopes are still up to 5.2 mV per 100 us at the 50 uA points, because an overshoot
-below the sink's threshold drains only through the load, so the slope rows are listed.
+The slopes stay under 0.1 mV per 100 us except on the low range 50 uA level at ff_hot
+(2.28 in dc, 0.54 before the low range step), where pass leakage carries most of the
+load, so those two slope rows are listed.
+
+The design review's cases in signoff/review.toml, from the same run: the detector's x
+rises at least 317 mV (ss_hot), the restart and vcore-return peaks stay at 1.2001 V, the
+output is within 0.84 mV of its level 200 us after start-up and within 0.006 mV after the
+high range release, the inrush is at most 137 mA and a short draws 92.5 mA at ff_hot.
+Three rows are missed and listed: the recovery after the low range release at ff_hot
+(6.47 mV against 3 mV), the phase margin with the tail's tracking held at its 0.5 mA
+value under 50 mA (26.0 degrees at ss_cold) and with every tracking node held at its
+50 mA value under 0.5 mA (34.2 degrees at ff_hot). The SOA count (stretch) is 190
+devices at worst, an upper bound that includes Newton iterates.
 
 The high-range load step at tt is below, from the first cut. The step is made 270 us
 after enable, and the undershoot is read from the settled 0.5 mA level (1.1904 V at tt).
@@ -152,15 +160,13 @@ make test        # the measurement tests, as CI runs them
 ```
 
 `bash .ci/run` installs the packages, runs `make test`, runs `signoff run` on every
-configuration in signoff/ and prints signoff/pending. On a clean clone of commit 1cdc848
-with an empty HOME, on 8 cores, .ci/run took 2220 s after the package install, over the
-1800 s aim: ldo took 948 s and review 1228 s, most of it the 60 mismatch runs of the
-output sink's settled current. That run ended with SIGNOFF FAIL for ldo and review,
-because four missed rows were not listed yet (settled_step_hi, settled_iq, recover_lo)
-and the sink's current of about 1 pA was read as a missing unit prefix. Those rows are
-now listed in signoff/pending with the run's figures, and the sink bench says that its
-figure is printed in uA as read; ls_cross passed. `make crossings` runs the blocks'
-shortest benches at the crossings beyond the five corners, outside CI.
+configuration in signoff/ and prints signoff/pending. On a clean clone of commit 3d473ac
+with an empty HOME, on 8 cores, it took 2736 s after the package install, over the
+1800 s aim: ldo 1338 s, review 1334 s, which now holds 30 held-tracking stability runs
+beside the 60 mismatch runs of the output sink's settled current. It ended with SIGNOFF
+OPEN for ldo and review and SIGNOFF PASS for ls_cross, and exit 0. `make crossings`
+runs the blocks' shortest benches at the crossings beyond the five corners, `make op`
+the core's operating points and `make budget` the mismatch budget, all outside CI.
 
 ## Files
 
