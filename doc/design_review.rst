@@ -141,12 +141,12 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
      - ldo_sink: a PMOS comparator whose threshold is 0.5 uA times 40 kOhm of rppd
        (20 mV at fb) drives an NMOS sink on vout. A clamp on x in ldo_buf stops it about
        one Vsg below vdd. A soft-start ramp beside the vref side of the input and boost
-       pairs holds the start-up and restart peaks to 1.1975 V. Recovery after the high
-       range release is met (0.16 mV at worst, CI run of commit 1cdc848). Recovery after
-       start-up (2.2 to 5.6 mV) and after the low range release (1.6 to 10.0 mV, ss_hot
-       worst) is not, because the light-load offset grows as the tracking decays and
-       only the load brings the output down to it (``review`` on commit 30564c4). A
-       light-load sink on the pass current was tried on a scratch copy (design notes).
+       pairs holds the start-up and restart peaks to 1.2001 V. In the CI run of commit
+       3d473ac the output is within 0.84 mV of its level 200 us after start-up and
+       0.006 mV after the high range release at every corner, and within 0.96 mV after
+       the low range release except at ff_hot (6.47 mV), where pass leakage carries most
+       of the 50 uA load. A light-load sink on the pass current was tried on a scratch
+       copy (design notes).
      - ``review`` recover_start, recover_hi, recover_lo at every corner; sink_settled
        over 30 samples at ss_cold and ff_cold
    * - R19
