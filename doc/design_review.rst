@@ -156,13 +156,13 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
      - serious
      - A current limit with a sense finger of its own in ldo_pass (1/1000, divided by
        11 against 10 uA on matched fingers) pulls x up, so the follower lifts the pass
-       gate, and a soft-start ramp paces the start-up: 82.7 to 101.3 mA into a short and
-       an inrush of 117.9 to 142.1 mA (``review`` on commit 30564c4). Rf is shorted at
+       gate, and a soft-start ramp paces the start-up: an inrush of 114.8 to 137.2 mA and
+       at least 92.5 mA into a short (CI run of commit 3d473ac). Rf is shorted at
        enable until a cmim charged from the detector's own bias crosses an inverter's
        threshold, a few microseconds after the bias is up. A release 30 us after enable
        was tried first and left the output without the detector while it charged
-       (1.3841 V at ss_hot when vcore returned). The two changes were run apart (design
-       notes), and the merged circuit is judged by the CI run of the landing.
+       (1.3841 V at ss_hot when vcore returned). The restart and vcore-return peaks are
+       1.2001 V at worst in the same run.
      - ``review`` sequence_restart_peak, sequence_vcore_return_peak, detector_unblanked,
        short_current, inrush at every corner
    * - R20
