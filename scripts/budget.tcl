@@ -57,50 +57,54 @@ proc read_points {log} {
     return $values
 }
 
-# model, total width and length in um of one instance of a subcircuit
-proc device_size {netlist subckt instance} {
+# line numbers of an instance inside one subcircuit of the netlist's lines
+proc instance_lines {lines subckt instance} {
     set inside 0
-    foreach line [split $netlist \n] {
+    set found {}
+    set index -1
+    foreach line $lines {
+        incr index
         if {[regexp -nocase "^\\.subckt\\s+$subckt\\s" $line]} {
             set inside 1
         } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
             set inside 0
         } elseif {$inside && [lindex $line 0] eq $instance} {
-            set model [lindex $line 5]
-            if {![regexp {\sw=([0-9.]+)u} $line -> width]
-                    || ![regexp {\sl=([0-9.]+)u} $line -> length]} {
-                error "no w or l on $instance in $subckt"
-            }
-            return [list $model $width $length]
+            lappend found $index
         }
     }
-    error "no $instance in $subckt"
+    return $found
+}
+
+# model, total width and length in um of one instance of a subcircuit
+proc device_size {netlist subckt instance} {
+    set lines [split $netlist \n]
+    set found [instance_lines $lines $subckt $instance]
+    if {[llength $found] == 0} {
+        error "no $instance in $subckt"
+    }
+    set line [lindex $lines [lindex $found 0]]
+    set model [lindex $line 5]
+    if {![regexp {\sw=([0-9.]+)u} $line -> width]
+            || ![regexp {\sl=([0-9.]+)u} $line -> length]} {
+        error "no w or l on $instance in $subckt"
+    }
+    list $model $width $length
 }
 
 # the netlist with a source of step_mv in series with the instance's gate
 proc offset_gate {netlist subckt instance step_mv} {
-    set inside 0
-    set found 0
-    set lines {}
-    foreach line [split $netlist \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$subckt\\s" $line]} {
-            set inside 1
-        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
-            set inside 0
-        } elseif {$inside && [lindex $line 0] eq $instance} {
-            set gate [lindex $line 2]
-            set shifted ${gate}_offset_[string tolower $instance]
-            regsub {^(\S+\s+\S+\s+)\S+} $line "\\1$shifted" line
-            lappend lines $line "voffset_[string tolower $instance] $shifted $gate dc ${step_mv}m"
-            incr found
-            continue
-        }
-        lappend lines $line
+    set lines [split $netlist \n]
+    set found [instance_lines $lines $subckt $instance]
+    if {[llength $found] != 1} {
+        error "[llength $found] instances of $instance in $subckt"
     }
-    if {$found != 1} {
-        error "$found instances of $instance in $subckt"
-    }
-    join $lines \n
+    set index [lindex $found 0]
+    set line [lindex $lines $index]
+    set gate [lindex $line 2]
+    set shifted ${gate}_offset_[string tolower $instance]
+    regsub {^(\S+\s+\S+\s+)\S+} $line "\\1$shifted" line
+    set source "voffset_[string tolower $instance] $shifted $gate dc ${step_mv}m"
+    join [lreplace $lines $index $index $line $source] \n
 }
 
 # output sigma in mV at each point, from the nominal and the offset run
