@@ -14,7 +14,7 @@ XM2 gate n1 vss vss sg13_hv_nmos w=10u l=0.5u ng=1
 
 * follower sink: 2 uA static, 6 uA more in the high range, plus 4 itrack
 XMns n1 ibias vss vss sg13_hv_nmos w=4u l=4u ng=1
-XMnh n1 ibias nnh vss sg13_hv_nmos w=12u l=4u ng=1
+XMnh n1 ibias nnh vss sg13_hv_nmos w=12u l=4u ng=2
 XMnhen nnh hi_h0 vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 XMni n1 itrack vss vss sg13_hv_nmos w=8u l=4u ng=1
 
@@ -48,7 +48,4 @@ XMn1off n1 en_hb vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 XMinvp en_hb en_h vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1
 XMinvn en_hb en_h vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
-* estimated wire loads
-Xwg gate vss cparasitic c=100f
-Xwn n1 vss cparasitic c=20f
 .ends

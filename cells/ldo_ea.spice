@@ -119,9 +119,4 @@ XMmb md md ma vdd sg13_hv_pmos w=40u l=0.5u ng=4
 XMmc mc ma vdd vdd sg13_hv_pmos w=160u l=4u ng=16
 XMmd x md mc vdd sg13_hv_pmos w=40u l=0.5u ng=4
 
-* estimated wire loads
-Xwx x vss cparasitic c=30f
-Xwc casc vss cparasitic c=20f
-Xwd fold vss cparasitic c=20f
-Xwm md vss cparasitic c=20f
 .ends

@@ -42,7 +42,4 @@ XMshort spike_gate blank tia_in vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMinvp en_hb en_h vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1
 XMinvn en_hb en_h vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
-* estimated wire loads
-Xwg spike_gate vss cparasitic c=20f
-Xwi tia_in vss cparasitic c=20f
 .ends
