@@ -6,7 +6,7 @@ PYTHON_EXE ?= $(error PYTHON_EXE must name a Python with the klayout module)
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: test signoff func plots crossings mc200 op budget clean
+.PHONY: test core rules signoff func plots crossings mc200 op budget clean
 
 # measurement scripts against signals with known answers
 test:
@@ -16,8 +16,20 @@ test:
 	tclsh tests/test_budget.tcl
 	$(PYTHON_EXE) tests/test_rules.py
 
+# the drawn core and its picture
+core:
+	$(PYTHON_EXE) layout/core.py build/core/ldo_core.gds
+	$(PYTHON_EXE) layout/png.py build/core/ldo_core.gds build/core/ldo_core.png
+
+# our own count of the tie-distance and wide-metal spacing rules on the drawn core, which
+# fails unless it is zero
+rules:
+	@$(PYTHON_EXE) layout/rules.py build/core/ldo_core.gds > build/core/rules.txt || { cat build/core/rules.txt; exit 1; }
+	@cat build/core/rules.txt
+	@grep -qx "rule_violations = 0" build/core/rules.txt
+
 # every configuration, whole
-signoff:
+signoff: core
 	@for config in $(RUNS); do signoff run $$config || exit 1; done
 
 # whole-circuit power-up and load step at tt, with its plot

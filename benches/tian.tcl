@@ -239,7 +239,17 @@ proc insert_probe {lines subckt net instances} {
     set subckt [string tolower $subckt]
     set net [string tolower $net]
     set moved "${net}_tian"
-    set wanted [lsort -unique [string tolower $instances]]
+    set wanted {}
+    set patterns {}
+    foreach item [lsort -unique [string tolower $instances]] {
+        if {[regexp {^(.+)@([0-9]+)$} $item -> glob position]} {
+            lappend patterns [list $glob $position]
+        } elseif {[string match *@* $item]} {
+            fail "instance pattern $item is not NAME_GLOB@NODE_POSITION"
+        } else {
+            lappend wanted $item
+        }
+    }
 
     set start -1
     set end -1
@@ -277,6 +287,7 @@ proc insert_probe {lines subckt net instances} {
 
     set nets [lindex [subckt_header [lindex $lines $start]] 1]
     set found [dict create]
+    set matched [dict create]
     for {set index [expr {$start + 1}]} {$index < $end} {incr index} {
         set tokens [words [lindex $lines $index]]
         set name [string tolower [lindex $tokens 0]]
@@ -290,7 +301,16 @@ proc insert_probe {lines subckt net instances} {
             lappend nets [string tolower [lindex $tokens $position]]
         }
         if {$name in $wanted} {
-            dict set found $name $index
+            dict set found $name [list $index all]
+        }
+        # an extracted netlist names its devices by number, so they are picked by a node
+        foreach pattern $patterns {
+            lassign $pattern glob position
+            if {[string match $glob $name] && $position in [node_positions $tokens]
+                    && [string tolower [lindex $tokens $position]] eq $net} {
+                dict set found $name [list $index $position]
+                dict set matched $pattern 1
+            }
         }
     }
 
@@ -308,13 +328,20 @@ proc insert_probe {lines subckt net instances} {
             fail "cannot move the nodes of XSPICE instance $name"
         }
     }
+    foreach pattern $patterns {
+        if {![dict exists $matched $pattern]} {
+            fail "no instance [join $pattern @] in subckt $subckt has net $net there"
+        }
+    }
 
     # move the loaded side
-    dict for {name index} $found {
+    dict for {name place} $found {
+        lassign $place index only
         set tokens [words [lindex $lines $index]]
         set touches 0
         foreach position [node_positions $tokens] {
-            if {[string tolower [lindex $tokens $position]] eq $net} {
+            if {($only eq "all" || $position == $only)
+                    && [string tolower [lindex $tokens $position]] eq $net} {
                 lset tokens $position $moved
                 set touches 1
             }
@@ -768,7 +795,7 @@ proc main {arguments} {
         set arguments [lreplace $arguments $at $at+1]
     }
     if {[llength $arguments] < 4} {
-        fail "usage: tclsh tian.tcl \[--ramp SOURCE=VALUE | --settle SECONDS\] \[--hold PARAMETER=VALUE NODE\[,NODE...\]\] DECK SUBCKT NET INSTANCE \[INSTANCE ...\]"
+        fail "usage: tclsh tian.tcl \[--ramp SOURCE=VALUE | --settle SECONDS\] \[--hold PARAMETER=VALUE NODE\[,NODE...\]\] DECK SUBCKT NET INSTANCE|GLOB@POSITION \[...\]"
     }
     if {[llength $hold] > 0 && [llength $start] == 0} {
         fail "--hold needs --settle or --ramp for its start run"

@@ -264,6 +264,13 @@ test follower {probe on a netlist leaf, at a port, moving the sense node of a tr
         [relative [dict get $figures ugf_hz] $ugf 0.03] [within [dict get $figures gain_db] $gain 0.1]
 } -result {0 1 1 1}
 
+test follower-pattern {the transconductor picked by the node that senses the output} -body {
+    set named [dict get [run_tian follower.sp {follower out g1}] figures]
+    set run [run_tian follower.sp {follower out g*@4}]
+    list [dict get $run code] [within [dict get $run figures pm_deg] [dict get $named pm_deg] 0.01] \
+        [relative [dict get $run figures ugf_hz] [dict get $named ugf_hz] 1e-6]
+} -result {0 1 1}
+
 proc notch_check {deck rseries rzero} {
     set crossings [notch_crossings $rseries $rzero]
     set worst [lindex [lsort -real -index 0 $crossings] 0]
@@ -388,6 +395,14 @@ test unknown-instance {an instance that is not in the subckt} -body {
 test instance-off-net {an instance that does not touch the net} -body {
     failure loop.sp {loop out rg}
 } -match glob -result {1 0 {*instance rg in loop does not touch net out*}}
+
+test pattern-no-match {a pattern whose position holds another net in every instance} -body {
+    failure follower.sp {follower out g*@3}
+} -match glob -result {1 0 {*no instance g\*@3 *}}
+
+test pattern-garbled {a pattern without a node position} -body {
+    failure follower.sp {follower out g*@x}
+} -match glob -result {1 0 {*not NAME_GLOB@NODE_POSITION*}}
 
 test garbled-netlist {a netlist line that ngspice rejects} -body {
     failure loop.sp {loop out rf} [list SIGNOFF_NETLIST [file join $cases leaves_garbled.spice]]

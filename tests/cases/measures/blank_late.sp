@@ -1,11 +1,8 @@
-Blanking fixture still high at 99.5 us, falling after the window
+Blanking fixture, flat as in the extracted core, still high at 99.5 us, falling after the window
 
-.subckt spike_fixture
-vblank blank 0 pwl(0 3.3 99.5u 3.3 100.5u 0)
-rblank blank 0 1meg
-.ends
 .subckt core_fixture
-xspike spike_fixture
+vblank xspike_blank 0 pwl(0 3.3 99.5u 3.3 100.5u 0)
+rblank xspike_blank 0 1meg
 .ends
 .subckt top_fixture
 xcore core_fixture

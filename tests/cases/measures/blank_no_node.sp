@@ -1,11 +1,8 @@
-Blanking fixture without the switch gate
+Blanking fixture, flat as in the extracted core, without the switch gate
 
-.subckt spike_fixture
+.subckt core_fixture
 vblank other 0 pwl(0 3.3 60u 3.3 61u 0.05 120u 0.05)
 rblank other 0 1meg
-.ends
-.subckt core_fixture
-xspike spike_fixture
 .ends
 .subckt top_fixture
 xcore core_fixture

@@ -1,11 +1,8 @@
-Blanking fixture released at 60 us, low through the window
+Blanking fixture, flat as in the extracted core, released at 60 us, low through the window
 
-.subckt spike_fixture
-vblank blank 0 pwl(0 3.3 60u 3.3 61u 0.05 120u 0.05)
-rblank blank 0 1meg
-.ends
 .subckt core_fixture
-xspike spike_fixture
+vblank xspike_blank 0 pwl(0 3.3 60u 3.3 61u 0.05 120u 0.05)
+rblank xspike_blank 0 1meg
 .ends
 .subckt top_fixture
 xcore core_fixture
