@@ -152,10 +152,13 @@ NMOS_ROW = [
         + "xbuf_XMus xbuf_XMuh xbuf_XMuhen xbuf_XMui xbuf_XMcb xbuf_XMn1off xbuf_XMinvn".split()),
 ]
 
-# Capacitors and resistors, left to right above the PMOS row and below the NMOS row.
-# Cc sits over the cascodes and Cf beside the detector's stage.
-TOP_PASSIVES = ["xea_Xcf1", "xea_Xcf2", "xea_Xcnc", "xcc", "xcx", "xbuf_Xcn"]
-BOTTOM_PASSIVES = ["xspike_Xcf", "xspike_Xrf", "xspike_Xct", "xcib", "xrib"]
+# Capacitors and resistors above the PMOS row and below the NMOS row, by left edge.
+# Each sits over the devices on its node. Cc is over the cascodes and Cf beside the
+# detector's stage.
+TOP_PASSIVES = [("xea_Xcf1", 40.0), ("xea_Xcf2", 110.0), ("xcx", 165.0), ("xcc", 385.0),
+                ("xea_Xcnc", 455.0), ("xbuf_Xcn", 497.0)]
+BOTTOM_PASSIVES = [("xspike_Xcf", 0.0), ("xspike_Xrf", 58.0), ("xspike_Xct", 248.0),
+                   ("xcib", 280.0), ("xrib", 325.0)]
 
 FREE_COLUMN = 2.5
 GAP = 0.5
@@ -401,7 +404,7 @@ def main(out):
     nmos = Row(canvas, devices, NMOS_ROW, pmos=False)
     pmos = Row(canvas, devices, PMOS_ROW, pmos=True)
     check_counts(devices, [nmos, pmos])
-    passives = TOP_PASSIVES + BOTTOM_PASSIVES
+    passives = [name for name, _ in TOP_PASSIVES + BOTTOM_PASSIVES]
     missing = [n for n, d in devices.items() if not d[1].startswith("sg13_hv") and n not in passives]
     if missing:
         raise SystemExit(f"passives not placed: {missing}")
@@ -424,16 +427,14 @@ def main(out):
     columns = Columns([x for _, x, _ in pmos.terminals], pmos.free)
 
     drops = []
-    x = 0.0
-    for name in TOP_PASSIVES:
-        part = Passive(canvas, devices[name], x, pmos_edge + 6.0, up=False)
-        drops += [(n, cx, cy) for n, cx, cy in part.drops(columns)]
-        x = part.span[1] + 3.0
-    x = 0.0
-    for name in BOTTOM_PASSIVES:
-        part = Passive(canvas, devices[name], x, -8.0, up=True)
-        drops += [(n, cx, cy) for n, cx, cy in part.drops(columns)]
-        x = part.span[1] + 3.0
+    for row, base, up in ((TOP_PASSIVES, pmos_edge + 6.0, False), (BOTTOM_PASSIVES, -8.0, True)):
+        right = -1e9
+        for name, x in row:
+            part = Passive(canvas, devices[name], x, base, up)
+            if part.span[0] < right + 3.0:
+                raise SystemExit(f"{name} overlaps its left neighbour")
+            right = part.span[1]
+            drops += part.drops(columns)
 
     end = route(canvas, nmos.terminals, pmos.terminals, drops, channel)
     if end > top + 0.01:
