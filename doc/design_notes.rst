@@ -648,6 +648,50 @@ than with the detector change alone (6 of 150 outside, 1.1732 to 1.2325 V, again
 sinks onto the tail's node and raised the sense clamp, which the budget of commit 972cba7
 did not include, so ``make budget`` was run again on the merged circuit.
 
+Drawn core
+----------
+
+layout/core.py draws ldo_core from the kit's PCells, and ``make core`` writes
+build/core/ldo_core.gds and a picture of it. The NMOS fingers stand in one row on a
+continuous substrate strip, the PMOS fingers in one row above, with a well for each
+bulk net (vdd, the input pair's tail, the boost pair's tail, the follower's source, and
+the two clamp devices in ldo_buf). Between the rows runs a channel with one Metal3 track
+a net. Every finger is a PCell of its own, so matched devices interleave, and each of
+its terminals has a straight line into the channel (Metal2 from the NMOS row, Metal4
+from the PMOS row) with a via onto its net's track. Sources on the rail go on Metal1 to
+the tap strip beside the row. The capacitors sit above and below the rows, each over the
+devices on its node, and reach the channel on Metal5 (the top plate through a TopMetal1
+tab and TopVia1) in columns where no PMOS line runs. The two resistors lie along the
+bottom row and drop the same way. The script reads sizes and nets from the cells and
+stops unless every finger of every device is placed exactly once. The placement order,
+which sets the matching, is a table in the script:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Order
+   * - Input pair, soft-start device (tail well)
+     - dummy, soft x2, (inp inn inn inp) x2, soft x2, dummy
+   * - Boost pair (its own tail well)
+     - dummy, a1soft, a1, a2, dummy
+   * - PMOS mirror XMma/XMmc, cascodes XMmb/XMmd
+     - dummy, (ma mc) x16, dummy, then dummy, (mb md) x4, dummy
+   * - Tracked folding sinks XMsdi/XMsxi
+     - dummy, (sdi sxi sxi sdi) x2, dummy, beside the static pair with a dummy each side
+   * - Detector and balance sinks
+     - dummy, XMspike, XMbal, dummy, beside the stage device
+   * - NMOS cascodes XMcd/XMcx
+     - dummy, (cd cx cx cd) x4, dummy
+
+Cc lies over the cascodes, Cf beside the detector's stage, and the tracking filters over
+their replica diodes. Dummies have every terminal on their group's rail, so LVS drops
+them. The extracted netlist names nets as the schematic does (``xbuf_n1`` for ``n1`` in
+``xbuf``) but numbers its devices, so the buffer's loop is broken at the device whose
+gate (node 2) is on ``xbuf_n1`` (``tian.tcl`` takes ``x*@2``). The cells lost their
+estimated wire loads. XMnh in ldo_buf went from one 12 um finger to two of 6 um, because
+the model is valid to 10 um a finger.
+
 Operating points
 ----------------
 
@@ -669,8 +713,12 @@ outside an NWell within 20 um of a substrate tie (LU.b, read as every part rathe
 every shape), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. It
 prints the count of each and their sum as ``rule_violations``. tests/test_rules.py draws
 small layouts (one violation of each rule, the same layout made legal, a short run, a
-missing, a garbled and a wrong cell) and is part of ``make test``. The core is not drawn
-yet, so the script has no row to feed.
+missing, a garbled and a wrong cell) and is part of ``make test``. ``make rules`` runs
+it on the drawn core and fails unless the sum is zero, and .ci/run calls it. It cannot
+be a row of signoff/core.toml, because signoff takes a command bench's figures only from
+a run that reads the netlist it simulates, and this count reads the GDS. The planted
+fault core_tie_short (the substrate strip stopped halfway along the NMOS row) is caught
+by it there, with 51 N+ areas beyond reach (commit 5b8fb2d).
 
 Crossings
 ---------
