@@ -120,15 +120,16 @@ def repeat(pattern, times):
 
 
 PMOS_ROW = [
-    ("vdd", "xspike_XMpd xspike_XMpt xspike_XMrelease xspike_XMbp xspike_XMinvp | |".split()),
-    ("vdd", "xea_XMinvp xea_XMxoff xea_XMpbd xea_XMclp xea_XMncp xea_XMat xea_XMtd xea_XMt |".split()
+    ("vdd", "xea_XMinvp xea_XMpbd xea_XMclp xea_XMncp xea_XMat xea_XMtd xea_XMt |".split()
         + "xea_XMpc xea_XMpa1 xea_XMpa2 xea_XMpa3".split() + repeat("xea_XMpf", 4) + ["|"]),
+    ("vdd", "xspike_XMpd xspike_XMpt xspike_XMrelease xspike_XMbp xspike_XMinvp | |".split()),
+    ("vdd", ["|", "dummy"] + repeat("xea_XMma xea_XMmc", 8) + ["|"] + repeat("xea_XMma xea_XMmc", 8)
+        + ["dummy", "|"]),
     ("xea_tail", ["dummy"] + repeat("xea_XMsoft", 2)
         + repeat("xea_XMinp xea_XMinn xea_XMinn xea_XMinp", 2)
         + repeat("xea_XMsoft", 2) + ["dummy"]),
     ("xea_atail", "dummy xea_XMa1soft xea_XMa1 xea_XMa2 dummy".split()),
-    ("vdd", ["|", "dummy"] + repeat("xea_XMma xea_XMmc", 8) + ["|"] + repeat("xea_XMma xea_XMmc", 8)
-        + ["dummy", "|", "dummy"] + repeat("xea_XMmb xea_XMmd", 4) + ["dummy", "|"]),
+    ("vdd", ["|", "xea_XMxoff", "dummy"] + repeat("xea_XMmb xea_XMmd", 4) + ["dummy", "|"]),
     ("vdd", "xbuf_XMpd xbuf_XMpd xbuf_XMpo xbuf_XMpo xbuf_XMcr1 xbuf_XMcoff xbuf_XMlimit".split()
         + "xbuf_XMoff xbuf_XMinvp |".split()),
     ("gate", repeat("xbuf_XM1", 4)),
@@ -136,15 +137,17 @@ PMOS_ROW = [
     ("x", ["xbuf_XMclamp", "|"]),
 ]
 
+# The folding nodes' devices (detector sink, folding sinks, boost outputs, cascodes)
+# stand together under the input pair, so casc and fold stay short.
 NMOS_ROW = [
-    ("vss", repeat("xspike_XMtia", 8)
-        + "dummy xspike_XMspike xspike_XMbal dummy".split()
-        + "xspike_XMst xspike_XMsten xspike_XMreset xspike_XMbn xspike_XMshort xspike_XMinvn".split()),
     ("vss", "xea_XMib xea_XMpbn xea_XMoff xea_XMinvn xea_XMtoff xea_XMtoft".split()
         + repeat("xea_XMclamp", 4) + repeat("xea_XMsd", 2)
         + "xea_XMcl2 xea_XMcl1 xea_XMatt xea_XMtrk xea_XMcmp xea_XMfa xea_XMtrt".split()
         + "xea_XMts xea_XMth xea_XMthen xea_XMti xea_XMti".split()),
-    ("vss", "dummy xea_XMsds xea_XMsxs dummy".split()
+    ("vss", repeat("xspike_XMtia", 8)
+        + "xspike_XMst xspike_XMsten xspike_XMreset xspike_XMbn xspike_XMshort xspike_XMinvn".split()
+        + "dummy xspike_XMspike xspike_XMbal dummy".split()),
+    ("vss", "xea_XMsds xea_XMsxs".split()
         + ["dummy"] + repeat("xea_XMsdi xea_XMsxi xea_XMsxi xea_XMsdi", 2) + ["dummy"]),
     ("vss", "xea_XMth1 xea_XMth2 xea_XMr1d xea_XMr2d xea_XMr1o xea_XMr2o".split()),
     ("vss", ["dummy"] + repeat("xea_XMcd xea_XMcx xea_XMcx xea_XMcd", 4) + ["dummy", "xea_XMncd"]),
@@ -155,10 +158,10 @@ NMOS_ROW = [
 # Capacitors and resistors above the PMOS row and below the NMOS row, by left edge.
 # Each sits over the devices on its node. Cc is over the cascodes and Cf beside the
 # detector's stage.
-TOP_PASSIVES = [("xea_Xcf1", 40.0), ("xea_Xcf2", 110.0), ("xcx", 165.0), ("xcc", 385.0),
-                ("xea_Xcnc", 455.0), ("xbuf_Xcn", 497.0)]
-BOTTOM_PASSIVES = [("xspike_Xcf", 0.0), ("xspike_Xrf", 58.0), ("xspike_Xct", 248.0),
-                   ("xcib", 280.0), ("xrib", 325.0)]
+TOP_PASSIVES = [("xea_Xcf1", 20.0), ("xea_Xcf2", 100.0), ("xea_Xcnc", 160.0), ("xcc", 330.0),
+                ("xcx", 400.5), ("xbuf_Xcn", 423.0)]
+BOTTOM_PASSIVES = [("xspike_Xct", 60.0), ("xspike_Xcf", 95.0), ("xspike_Xrf", 153.5),
+                   ("xcib", 343.0), ("xrib", 388.0)]
 
 FREE_COLUMN = 2.5
 GAP = 0.5
@@ -345,15 +348,33 @@ class Columns:
 
 
 # channel
+# High-impedance and signal nets never lie beside each other: a net that sits at DC in
+# operation (a rail, an enable, a switch node) runs between each pair.
+TRACK_PITCH = 0.8
+SENSITIVE = {"x", "casc", "fold", "gate", "fb", "vs", "itrack", "xea_itail", "xea_md",
+             "xea_mc", "xea_ma", "xea_ncasc", "xspike_tia_in", "xspike_spike_gate", "xbuf_n1",
+             "xea_tail", "ibias"}
+QUIET = {"vss", "vdd", "en_h", "hi_h1", "hi_h0", "ramp", "limit", "vref", "xea_en_hb",
+         "xspike_en_hb", "xbuf_en_hb", "xea_pbias", "xea_nth", "xbuf_nnh", "xbuf_nuh",
+         "xspike_nst", "xbuf_cref", "xspike_blank", "xspike_release"}
 
-def route(canvas, nmos, pmos, drops, bottom, pitch=0.6):
+def route(canvas, nmos, pmos, drops, bottom, pitch=TRACK_PITCH):
     """One Metal3 track a net. NMOS terminals rise on Metal2, PMOS terminals and the
     passives' drops come down on Metal4 and Metal5."""
     spans = {}
     for net, x, _ in nmos + pmos + drops:
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
-    order = sorted(spans, key=lambda n: (spans[n][0], spans[n][1]))
+    by_span = sorted(spans, key=lambda n: (spans[n][0], spans[n][1]))
+    sensitive = [n for n in by_span if n in SENSITIVE]
+    quiet = [n for n in by_span if n in QUIET]
+    order = []
+    for index, net in enumerate(sensitive):
+        order.append(net)
+        if index < len(quiet):
+            order.append(quiet[index])
+    order += quiet[len(sensitive):]
+    order += [n for n in by_span if n not in order]
     track = {net: bottom + 0.5 + pitch * i for i, net in enumerate(order)}
     for net, (low, high) in spans.items():
         y = track[net]
@@ -421,7 +442,7 @@ def main(out):
     nets |= {n for n, _, _ in probe.terminals}
     for name in passives:
         nets |= set(devices[name][2][:2])
-    top = channel + 0.5 + 0.6 * len(nets) + 0.6
+    top = channel + 0.5 + TRACK_PITCH * (len(nets) + 1)
     pmos_edge = top + pmos.tallest + 1.1
     pmos.draw(pmos_edge)
     columns = Columns([x for _, x, _ in pmos.terminals], pmos.free)
