@@ -19,7 +19,6 @@ test:
 # the drawn core and its picture
 core:
 	$(PYTHON_EXE) layout/core.py build/core/ldo_core.gds
-	$(PYTHON_EXE) layout/png.py build/core/ldo_core.gds build/core/ldo_core.png
 
 # our own count of the tie-distance and wide-metal spacing rules on the drawn core, which
 # fails unless it is zero
@@ -38,9 +37,10 @@ func:
 	signoff sim signoff/ldo.toml tran_hi --corner tt
 	tclsh scripts/plots.tcl step
 
-# Bode plots in both ranges and the tt load step, written to doc/plots
-plots:
+# Bode plots in both ranges, the tt load step and the drawn core, written to doc/plots
+plots: core
 	tclsh scripts/plots.tcl all
+	$(PYTHON_EXE) layout/png.py build/core/ldo_core.gds doc/plots/core_layout.png
 
 # each block's shortest bench at the crossings beyond the five corners, outside CI
 crossings:

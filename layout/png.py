@@ -9,7 +9,7 @@ PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "kl
                           "tech", "sg13g2.lyp")
 
 
-def main(gds, png, width=1200, height=720):
+def main(gds, png, width=1000, height=600):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(PROPERTIES)
