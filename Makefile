@@ -44,11 +44,11 @@ plots: core
 
 # each block's shortest bench at the crossings beyond the five corners, outside CI
 crossings:
-	signoff sim signoff/sweeps/crossings.toml func detector short ls_cross --out build/sweeps/crossings
+	signoff sim signoff/sweeps/crossings.toml func detector short ls_cross -j 2 --out build/sweeps/crossings
 
 # static output over 200 mismatch samples at tt, outside CI
 mc200:
-	signoff sim signoff/ldo.toml dc --corner tt --samples 200 --out build/sweeps/mc200
+	signoff sim signoff/ldo.toml dc --corner tt --samples 200 -j 1 --out build/sweeps/mc200
 
 # operating point of every core device at tt, ss_cold and ff_hot, into doc/op_table.rst
 op:
