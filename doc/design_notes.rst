@@ -724,12 +724,14 @@ Crossings
 ---------
 
 Each block's shortest bench was run once at the crossings of the specification's ranges
-that the five corners leave out, by ``make crossings`` (``signoff sim`` of
-signoff/sweeps/crossings.toml on commit 21cab0b, schematic). vcore is 1.08 V with ss, sf
-and fs and 1.32 V with ff. The columns are the output at 5 mA after power-up (``func``),
-the rise of x for a 30 mV step of vsense with the loop open (``detector``), the current
-into a 0.1 Ohm short (``short``), and the shifters' outputs that follow both edges and
-their static current (``ls_cross``).
+that the five corners leave out, by ``make crossings`` (``signoff sim
+signoff/sweeps/crossings.toml func detector short ls_cross -j 2`` on commit 0eda962,
+schematic). That commit has the merged detector, soft-start and tracking, and the table
+replaces the one of commit 21cab0b. vcore is 1.08 V with ss, sf and fs and 1.32 V with ff.
+The columns are the output at 5 mA after power-up (``func``), the level of x just before
+a 30 mV step of vsense with the loop open and its rise 0.4 to 0.5 us after it
+(``detector``), the current into a 0.1 Ohm short (``short``), and the shifters' outputs
+that follow both edges and their static current (``ls_cross``).
 
 .. list-table::
    :header-rows: 1
@@ -737,84 +739,108 @@ their static current (``ls_cross``).
    * - Crossing
      - Process, supply, temperature, passives
      - vout (V)
+     - x before (V)
      - x rise (mV)
      - Short (mA)
      - Flips
      - Shifters (uA)
    * - ss_3v6_cold
      - ss, 3.6 V, -40 C, wcs
-     - 1.1975
-     - 708
-     - 80.3
+     - 1.2001
+     - 0.97
+     - 793
+     - 96.9
      - 3
      - 0.144
    * - ss_3v6_hot
      - ss, 3.6 V, 125 C, wcs
-     - 1.1969
-     - 616
-     - 158.0
+     - 1.1999
+     - 2.15
+     - 356
+     - 89.5
      - 3
      - 0.086
    * - ff_3v0_cold
      - ff, 3.0 V, -40 C, bcs
-     - 1.1973
-     - 629
-     - 73.8
+     - 1.2001
+     - 0.69
+     - 770
+     - 96.9
      - 3
      - 0.113
    * - ff_3v0_hot
      - ff, 3.0 V, 125 C, bcs
-     - 1.1968
-     - 72.2
-     - 158.2
+     - 1.1999
+     - 0.72
+     - 666
+     - 91.2
      - 3
      - 0.068
    * - sf_cold
      - sf, 3.6 V, -40 C, typ
-     - 1.1975
-     - 682
-     - 77.0
+     - 1.2001
+     - 1.24
+     - 788
+     - 99.2
      - 3
      - 0.161
    * - sf_hot
      - sf, 3.0 V, 125 C, typ
-     - 1.1968
-     - 64.8
-     - 161.4
+     - 1.1999
+     - 0.62
+     - 654
+     - 89.9
      - 3
      - 0.065
    * - fs_cold
      - fs, 3.0 V, -40 C, typ
-     - 1.1974
-     - 673
-     - 91.0
+     - 1.2001
+     - 0.43
+     - 756
+     - 97.8
      - 3
      - 0.100
    * - fs_hot
      - fs, 3.6 V, 125 C, typ
-     - 1.1969
-     - 626
-     - 154.0
+     - 1.1999
+     - 1.09
+     - 685
+     - 89.3
      - 3
      - 0.090
    * - ss_bcs_hot
      - ss, 3.0 V, 125 C, bcs
-     - 1.1968
-     - 63.2
-     - 125.9
+     - 1.1999
+     - 0.35
+     - 92.5
+     - 102.4
      - 3
      - 0.057
    * - ff_wcs_cold
      - ff, 3.6 V, -40 C, wcs
-     - 1.1975
-     - 737
-     - 80.5
+     - 1.2001
+     - 1.33
+     - 846
+     - 112.0
      - 3
      - 0.166
 
 Every block works at every crossing, and every figure meets its row except the
-detector's 100 mV mark, which is missed at ff_3v0_hot, sf_hot and ss_bcs_hot (63 to
-72 mV) as it is at ss_hot among the five corners. The sign is right everywhere. The hot
-cases with a weak output stage rise about a tenth as far as the others, which is listed
-with the detector-sign row. The layout margins (10 % on every step row and 5 degrees on
-every phase-margin row) were not part of this run.
+detector's 100 mV mark at ss_bcs_hot, where x rises 92.5 mV. The sign is right
+everywhere. On commit 21cab0b three hot crossings missed (63 to 72 mV). ff_3v0_hot and
+sf_hot now give 666 and 654 mV, and ss_bcs_hot moved from 63.2 to 92.5 mV. The current
+limit now holds the short between 89.3 and 112 mA, where it gave 73.8 to 161.4 mA before.
+
+ss_bcs_hot is ss_hot with the passives at bcs. The same bench at ss_hot (``signoff sim
+signoff/review.toml detector --corner ss_hot`` on the same commit) gives 317 mV from
+x at 1.56 V. At ss_bcs_hot x sits at 0.35 V before the step, the lowest level of any
+crossing, and rises to 0.44 V. The bench's log holds only x before and after the step,
+so the cause is not isolated. A low start alone does not explain it, because fs_cold
+starts at 0.43 V and rises 756 mV. The miss looks like the one of the merged circuit's
+first detector runs (26 to 99 mV), which came from the soft-start device still sharing
+the vref side of the pair at the step. The ramp's 3.3 pF cmim is about a tenth larger at
+bcs, so the ramp is that much later at 200 us. Whether that is enough at ss and 125 C,
+or whether the lower rhigh of Rf cuts the stage's swing, needs a run that probes the
+ramp, spike_gate and casc at that crossing. The cells are frozen while the core is
+drawn, so nothing was changed and the miss is listed as pending. The layout margins (10 %
+on every step row and 5 degrees on every phase-margin row) were not part of this run.
