@@ -42,13 +42,16 @@ plots: core
 	tclsh scripts/plots.tcl all
 	$(PYTHON_EXE) layout/png.py build/core/ldo_core.gds doc/plots/core_layout.png
 
+# parallel runs for the sweeps outside CI, one ngspice thread each
+JOBS ?= 2
+
 # each block's shortest bench at the crossings beyond the five corners, outside CI
 crossings:
-	signoff sim signoff/sweeps/crossings.toml func detector short ls_cross -j 2 --out build/sweeps/crossings
+	signoff sim signoff/sweeps/crossings.toml func detector short ls_cross -j $(JOBS) --out build/sweeps/crossings
 
 # static output over 200 mismatch samples at tt, outside CI
-mc200:
-	signoff sim signoff/ldo.toml dc --corner tt --samples 200 -j 1 --out build/sweeps/mc200
+mc200: core
+	signoff sim signoff/ldo.toml dc --corner tt --samples 200 -j $(JOBS) --out build/sweeps/mc200
 
 # operating point of every core device at tt, ss_cold and ff_hot, into doc/op_table.rst
 op:
