@@ -46,7 +46,7 @@ plots: core
 JOBS ?= 2
 
 # each block's shortest bench at the crossings beyond the five corners, outside CI
-crossings:
+crossings: core
 	signoff sim signoff/sweeps/crossings.toml func detector short ls_cross -j $(JOBS) --out build/sweeps/crossings
 
 # static output over 200 mismatch samples at tt, outside CI

@@ -844,3 +844,11 @@ or whether the lower rhigh of Rf cuts the stage's swing, needs a run that probes
 ramp, spike_gate and casc at that crossing. The cells are frozen while the core is
 drawn, so nothing was changed and the miss is listed as pending. The layout margins (10 %
 on every step row and 5 degrees on every phase-margin row) were not part of this run.
+
+**The crossings run stopped on the drawn core.** Once the detector's blanking check in
+benches/blank.inc read the switch gate by its extracted name
+(``xdut.xcore.xspike_blank``), ``make crossings`` on the schematic failed at every
+crossing with no such vector, because the schematic names that net
+``xdut.xcore.xspike.blank``. The crossings configuration now lists ldo_core with its
+layout key as signoff/ldo.toml does, and ``make crossings`` draws the core first, so the
+run is on the extracted core.

@@ -10,11 +10,13 @@ amplifier and buffer slew hard through a load step and idle at low quiescent cur
 Two pins select the range: the low range covers 50 uA to 5 mA, the high range 50 uA to
 50 mA.
 
-This is the second transistor cut. Every analog block is a hand-written SPICE subcircuit
-and every figure below comes from the schematic. Beyond the first cut it has an output
-sink, a clamp on x, a current limit, a soft-start, blanking of the detector at enable, a
-bypassed bias node and a split load tracking. The drawn core, the real-number model, the
-range controller and its flow are not built yet (see Open items).
+This is the third transistor cut. Every analog block is a hand-written SPICE subcircuit,
+and the core (error amplifier, spike detector, buffer and their capacitors) is drawn by a
+short script, so the sign-off runs on its extracted netlist with the schematics of the
+other blocks. Beyond the first cut it has an output sink, a clamp on x, a current limit,
+a soft-start, blanking of the detector at enable, a bypassed bias node and a split load
+tracking. The real-number model, the range controller and its flow and the datasheet are
+not built yet (see Open items).
 
 ## Block diagram
 
@@ -34,8 +36,9 @@ range controller and its flow are not built yet (see Open items).
    ibias 1 uA ─► bias    en, hi1, hi0 (vcore) ─► ldo_ls ─► en_h, hi_h1, hi_h0 (vdd)
 ```
 
-ldo_core (ldo_ea, ldo_spike, ldo_buf, Cc and the x-to-vdd cmim) is the part to be drawn.
-ldo_top adds ldo_pass with its wiring estimate, ldo_fb, ldo_ls and the sense link.
+ldo_core (ldo_ea, ldo_spike, ldo_buf, Cc and the x-to-vdd cmim) is drawn by
+layout/core.py. ldo_top adds ldo_pass with its wiring estimate, ldo_fb, ldo_sink, ldo_ls
+and the sense link.
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
@@ -177,7 +180,7 @@ the core's operating points and `make budget` the mismatch budget, all outside C
 | signoff | the locked limits, the configurations and the open items |
 | tests | tests of the measurements, their cases, and the planted fault |
 | scripts | the shifter netlist writer, the plot script, the mismatch budget and the operating-point table |
-| layout | our own measurement of LU.b and the wide-metal spacing rules (no core drawn yet) |
+| layout | the script that draws ldo_core (core.py), its picture (png.py) and our own count of LU.b and the wide-metal spacing rules (rules.py) |
 | doc | design review, design notes, plots |
 
 ## Open items
