@@ -32,7 +32,7 @@ signoff: core
 	@for config in $(RUNS); do signoff run $$config || exit 1; done
 
 # whole-circuit power-up and load step at tt, with its plot
-func:
+func: core
 	signoff sim signoff/ldo.toml func --corner tt
 	signoff sim signoff/ldo.toml tran_hi --corner tt
 	tclsh scripts/plots.tcl step

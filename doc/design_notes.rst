@@ -692,6 +692,89 @@ gate (node 2) is on ``xbuf_n1`` (``tian.tcl`` takes ``x*@2``). The cells lost th
 estimated wire loads. XMnh in ldo_buf went from one 12 um finger to two of 6 um, because
 the model is valid to 10 um a finger.
 
+**Extracted against schematic.** The CI run of commit 1f4cb6a (``bash .ci/run`` on a
+clean clone, empty HOME) is the first whole sign-off on the extracted core: Magic's
+netlist of the drawn ldo_core, with its device parasitics and wire capacitance, and the
+schematics of ldo_pass (with its wiring estimate), ldo_fb, ldo_sink and ldo_ls. signoff's
+table labels these rows "on the schematic" because those four blocks have no layout. The
+schematic figures are from the CI run of commit 3d473ac, whose core still carried
+estimated wire loads. Worst over the five corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic, 3d473ac
+     - Extracted core, 1f4cb6a
+   * - High range undershoot (40 mV)
+     - 28.9 mV, ff_hot
+     - 33.3 mV, ff_hot, 5 mOhm
+   * - High range overshoot (40 mV)
+     - 20.8 mV, ss_hot
+     - 23.1 mV, ss_hot, 5 mOhm
+   * - Low range undershoot (30 mV)
+     - 22.8 mV, ff_hot
+     - 22.7 mV, ff_hot, 50 mOhm
+   * - Low range overshoot (30 mV)
+     - 12.1 mV, ff_hot
+     - 12.4 mV, ff_hot, 5 mOhm
+   * - High range phase margin (45 deg)
+     - 49.9 deg, ss_cold
+     - 51.4 deg, ss_cold, 50 mA, 5 mOhm
+   * - Low range phase margin (45 deg)
+     - 66.6 deg, ff_cold
+     - 63.5 deg, ff_cold, 50 uA, 5 mOhm
+   * - Buffer loop phase margin (45 deg)
+     - 66.3 deg, ss_cold
+     - 69.2 deg, ff_cold, 50 mA
+   * - Supply rejection at 100 kHz (26 dB)
+     - 41.7 dB, ss_hot
+     - 41.5 dB, ss_hot
+   * - Static output (1.176 to 1.224 V)
+     - 1.2163 V, ff_hot
+     - 1.2164 V, ff_hot, 3.6 V
+   * - Static output, 30 mismatch samples
+     - 6 of 150 outside, 1.1732 to 1.2325 V
+     - 12 of 150 outside, 1.1735 to 1.2423 V
+   * - Quiescent current at tt, high and low range
+     - 43.9 and 31.7 uA
+     - 43.9 and 31.7 uA
+
+The high range steps grew by 2 to 4 mV, mostly on x and the cascode nodes, whose wire
+capacitance in the drawn core is larger than the estimate was; they keep 17 % of their
+limit as margin. The high range phase margin rose by 1.5 degrees at ss_cold, so the 5-degree
+target left for the layout, which the schematic missed by 0.1 degree, is met on the
+extracted core; the low range margin fell by 3 degrees and keeps 18 degrees. The 30
+mismatch samples spread wider (sigma 17.3 and 18.4 mV at the two 50 uA points, 7.3 to
+9.8 mV at 5 and 50 mA, all from that run), because each finger of the drawn core is a
+device of its own to the mismatch model and the draws differ from the schematic's; the
+spread is close to the budget's 14.9 and 17.7 mV at 50 uA and 6.5 to 7.9 mV at the
+other points. ldo_core alone (signoff/core.toml, same run) is clean in DRC and LVS, and
+its gain from fb to the pass gate is 75.7 dB at tt (75.2 at ff_hot, 77.8 at ss_cold)
+against 60 dB. The core measures 104,260 um2 and holds 92 NMOS and 99 PMOS fingers.
+
+The review's cases in the same run: the detector's x rises at least 256 mV (ss_hot,
+317 mV on the schematic), the restart and vcore-return peaks stay at 1.2001 V, the output
+is within 0.81 mV of its level 200 us after start-up and within 0.0074 mV after the high
+range release, the inrush is 105.8 to 129.1 mA and a short draws 85.2 to 102.4 mA. The
+held-tracking margins moved both ways: 29.2 degrees at ss_cold with the tracking held
+low under 50 mA (26.0 on the schematic), 31.4 at ff_hot with every node held high
+under 0.5 mA (34.2). The SOA count's ff_cold run stopped at its operating point
+(timestep too small), so that stretch row was not measured in this run.
+
+**The output sink leaks on one mismatch sample.** ``sink_settled`` met on the schematic
+(CI run of commit 3d473ac) and fails on the extracted core: 4.05 uA at ff_cold on
+sample 26, against 0.5 uA, while the other 59 values are under 0.00001 uA. The bench's
+own figure shows why: that sample's offset puts fb 18.5 mV above vref at the settled
+50 uA point at ff_cold and 21.5 mV at ss_cold. The sink trips 20 mV above the settled
+point at fb, less its own mismatch, so on this sample the sink holds the output where
+the amplifier would have put it higher. The same sample gives the worst static output
+of ``vout_static_mc`` (1.2423 V at tt). The cause is the amplifier's offset, not the
+sink: a threshold above three sigma of that offset at fb (about 27 mV from the 30
+samples) would leave the sink idle through most of a 40 mV overshoot, and the recovery
+rows need it. The row is listed in signoff/pending with the offset; no attempt on it was
+made here.
+
 Operating points
 ----------------
 

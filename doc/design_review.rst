@@ -142,13 +142,17 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
        (20 mV at fb) drives an NMOS sink on vout. A clamp on x in ldo_buf stops it about
        one Vsg below vdd. A soft-start ramp beside the vref side of the input and boost
        pairs holds the start-up and restart peaks to 1.2001 V. In the CI run of commit
-       3d473ac the output is within 0.84 mV of its level 200 us after start-up and
-       0.006 mV after the high range release at every corner, and within 0.96 mV after
-       the low range release except at ff_hot (6.47 mV), where pass leakage carries most
-       of the 50 uA load. A light-load sink on the pass current was tried on a scratch
-       copy (design notes).
+       1f4cb6a (extracted core) the output is within 0.81 mV of its level 200 us after
+       start-up and 0.0074 mV after the high range release at every corner, and within
+       1.13 mV after the low range release except at ff_hot (6.32 mV), where pass
+       leakage carries most of the 50 uA load. A light-load sink on the pass current was
+       tried on a scratch copy (design notes). In the same run the sink draws 4.05 uA at
+       the settled 50 uA point at ff_cold on one mismatch sample of 60, whose offset puts
+       fb 18.5 mV above vref, at the sink's threshold: sink_settled is listed in
+       signoff/pending with the offset.
      - ``review`` recover_start, recover_hi, recover_lo at every corner; sink_settled
        over 30 samples at ss_cold and ff_cold
+       (recover_lo and sink_settled listed in signoff/pending)
    * - R19
      - Re-enable throws the output to 1.31 to 1.43 V; vcore return, inrush and a short
        are unbounded. Includes C4 (a sense finger of its own) and C5 (blanking waits for
@@ -156,8 +160,8 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
      - serious
      - A current limit with a sense finger of its own in ldo_pass (1/1000, divided by
        11 against 10 uA on matched fingers) pulls x up, so the follower lifts the pass
-       gate, and a soft-start ramp paces the start-up: an inrush of 114.8 to 137.2 mA and
-       at least 92.5 mA into a short (CI run of commit 3d473ac). Rf is shorted at
+       gate, and a soft-start ramp paces the start-up: an inrush of 105.8 to 129.1 mA and
+       85.2 to 102.4 mA into a short (CI run of commit 1f4cb6a, extracted core). Rf is shorted at
        enable until a cmim charged from the detector's own bias crosses an inverter's
        threshold, a few microseconds after the bias is up. A release 30 us after enable
        was tried first and left the output without the detector while it charged
@@ -190,7 +194,8 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
        sinks were built and lifted x through Cc in the middle of the undershoot (43.7 mV
        at ff_hot), so they were not kept. The step up with the tail and sinks still
        lagging, and the first microseconds after a release with the tail still high,
-       stay below 45 degrees at some corners (design notes).
+       stay below 45 degrees at some corners: 29.2 degrees at ss_cold and 31.4 at
+       ff_hot in the CI run of commit 1f4cb6a, extracted core (design notes).
      - ``review`` pm_held_rise, pm_held_fall, pm_held_fall_tail at every corner
        (pm_held_rise and pm_held_fall_tail listed in signoff/pending); ``ldo`` stab_hi,
        tran_hi
@@ -198,7 +203,8 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
      - A range change kicks ibias and the detector's gate (28.7 mV at ss_cold).
      - minor
      - A 40 by 40 um cmim on ibias, behind 10 kOhm of rppd because ngspice stopped at
-       ff_cold with the capacitor directly on the node. 5.50 mV at ss_cold.
+       ff_cold with the capacitor directly on the node. 5.50 mV at ss_cold on the
+       schematic, 4.85 mV at ff_hot on the extracted core (CI run of commit 1f4cb6a).
      - ``ldo`` range (stretch)
    * - R23
      - Comments and notes disagree with the simulation.
