@@ -204,6 +204,54 @@ the budget gave 15.0 and 17.2 mV at the 50 uA points and the 30-sample run of at
 spread by 10.9 and 11.2 mV there, while at 5 and 50 mA the two agreed within 0.3 mV, so
 at light load the budget is the more pessimistic of the two.
 
+**The 200-sample run.** ``make mc200 JOBS=7`` (``signoff sim signoff/ldo.toml dc --corner
+tt --samples 200 -j 7``) ran on commit ece6e7d, on the extracted core, with every
+sample's run complete. 52 of the 1000 static values fall outside 1.176 to 1.224 V, all
+on the two 50 uA points (26 each); the range is 1.1586 to 1.2423 V, so the target is
+missed and the row stays listed. The output sigma of each point over the 200 samples,
+against the budget of commit 81f78f3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Mean (V)
+     - Sigma (mV)
+     - Budget (mV)
+     - Outside
+   * - High range, 50 uA
+     - 1.2010
+     - 15.4
+     - 14.9
+     - 26
+   * - High range, 5 mA
+     - 1.2002
+     - 7.7
+     - 6.5 to 7.9
+     - 0
+   * - High range, 50 mA
+     - 1.1997
+     - 6.5
+     - 6.5 to 7.9
+     - 0
+   * - Low range, 5 mA
+     - 1.2003
+     - 7.9
+     - 6.5 to 7.9
+     - 0
+   * - Low range, 50 uA
+     - 1.2039
+     - 14.8
+     - 17.7
+     - 26
+
+The run and the budget agree within 3 mV at every point, so the budget's split stands:
+the detector's standing sinks at 50 uA, the tracked folding sinks at 5 and 50 mA. Every
+sigma is above the 4.5 mV target, by 3.4 times at 50 uA. Some 50 uA windows had not
+settled (up to 5.2 mV per 100 us on the first and last point of a few samples), so those
+readings include some drift as well as offset. The same 30 first samples give the same
+figures as the CI run, since the seeds are fixed.
+
 Benches and measurement
 -----------------------
 
@@ -807,14 +855,14 @@ Crossings
 ---------
 
 Each block's shortest bench was run once at the crossings of the specification's ranges
-that the five corners leave out, by ``make crossings`` (``signoff sim
-signoff/sweeps/crossings.toml func detector short ls_cross -j 2`` on commit 0eda962,
-schematic). That commit has the merged detector, soft-start and tracking, and the table
-replaces the one of commit 21cab0b. vcore is 1.08 V with ss, sf and fs and 1.32 V with ff.
-The columns are the output at 5 mA after power-up (``func``), the level of x just before
-a 30 mV step of vsense with the loop open and its rise 0.4 to 0.5 us after it
-(``detector``), the current into a 0.1 Ohm short (``short``), and the shifters' outputs
-that follow both edges and their static current (``ls_cross``).
+that the five corners leave out, by ``make crossings JOBS=1`` (``signoff sim
+signoff/sweeps/crossings.toml func detector short ls_cross -j 1`` on commit ece6e7d,
+extracted core with the schematics of the other blocks). The table replaces the one of
+commit 0eda962, which ran on the schematic. vcore is 1.08 V with ss, sf and fs and
+1.32 V with ff. The columns are the output at 5 mA after power-up (``func``), the level
+of x just before a 30 mV step of vsense with the loop open and its rise 0.4 to 0.5 us
+after it (``detector``), the current into a 0.1 Ohm short (``short``), and the
+shifters' outputs that follow both edges and their static current (``ls_cross``).
 
 .. list-table::
    :header-rows: 1
@@ -831,71 +879,71 @@ that follow both edges and their static current (``ls_cross``).
      - ss, 3.6 V, -40 C, wcs
      - 1.2001
      - 0.97
-     - 793
-     - 96.9
+     - 700.8
+     - 96.6
      - 3
      - 0.144
    * - ss_3v6_hot
      - ss, 3.6 V, 125 C, wcs
      - 1.1999
-     - 2.15
-     - 356
-     - 89.5
+     - 2.21
+     - 262.9
+     - 83.5
      - 3
      - 0.086
    * - ff_3v0_cold
      - ff, 3.0 V, -40 C, bcs
      - 1.2001
      - 0.69
-     - 770
-     - 96.9
+     - 662.9
+     - 91.7
      - 3
      - 0.113
    * - ff_3v0_hot
      - ff, 3.0 V, 125 C, bcs
      - 1.1999
      - 0.72
-     - 666
-     - 91.2
+     - 562.4
+     - 85.4
      - 3
      - 0.068
    * - sf_cold
      - sf, 3.6 V, -40 C, typ
      - 1.2001
      - 1.24
-     - 788
-     - 99.2
+     - 673.4
+     - 95.6
      - 3
      - 0.161
    * - sf_hot
      - sf, 3.0 V, 125 C, typ
      - 1.1999
-     - 0.62
-     - 654
-     - 89.9
+     - 1.24
+     - 425.5
+     - 93.0
      - 3
      - 0.065
    * - fs_cold
      - fs, 3.0 V, -40 C, typ
      - 1.2001
-     - 0.43
-     - 756
+     - 0.42
+     - 657.8
      - 97.8
      - 3
      - 0.100
    * - fs_hot
      - fs, 3.6 V, 125 C, typ
      - 1.1999
-     - 1.09
-     - 685
-     - 89.3
+     - 1.80
+     - 450.8
+     - 82.8
      - 3
      - 0.090
    * - ss_bcs_hot
      - ss, 3.0 V, 125 C, bcs
      - 1.1999
-     - 0.35
-     - 92.5
+     - 0.39
+     - 120.5
      - 102.4
      - 3
      - 0.057
@@ -903,30 +951,21 @@ that follow both edges and their static current (``ls_cross``).
      - ff, 3.6 V, -40 C, wcs
      - 1.2001
      - 1.33
-     - 846
-     - 112.0
+     - 744.3
+     - 108.9
      - 3
      - 0.166
 
-Every block works at every crossing, and every figure meets its row except the
-detector's 100 mV mark at ss_bcs_hot, where x rises 92.5 mV. The sign is right
-everywhere. On commit 21cab0b three hot crossings missed (63 to 72 mV). ff_3v0_hot and
-sf_hot now give 666 and 654 mV, and ss_bcs_hot moved from 63.2 to 92.5 mV. The current
-limit now holds the short between 89.3 and 112 mA, where it gave 73.8 to 161.4 mA before.
-
-ss_bcs_hot is ss_hot with the passives at bcs. The same bench at ss_hot (``signoff sim
-signoff/review.toml detector --corner ss_hot`` on the same commit) gives 317 mV from
-x at 1.56 V. At ss_bcs_hot x sits at 0.35 V before the step, the lowest level of any
-crossing, and rises to 0.44 V. The bench's log holds only x before and after the step,
-so the cause is not isolated. A low start alone does not explain it, because fs_cold
-starts at 0.43 V and rises 756 mV. The miss looks like the one of the merged circuit's
-first detector runs (26 to 99 mV), which came from the soft-start device still sharing
-the vref side of the pair at the step. The ramp's 3.3 pF cmim is about a tenth larger at
-bcs, so the ramp is that much later at 200 us. Whether that is enough at ss and 125 C,
-or whether the lower rhigh of Rf cuts the stage's swing, needs a run that probes the
-ramp, spike_gate and casc at that crossing. The cells are frozen while the core is
-drawn, so nothing was changed and the miss is listed as pending. The layout margins (10 %
-on every step row and 5 degrees on every phase-margin row) were not part of this run.
+Every block works at every crossing, and every figure meets its row. The detector's
+smallest rise is 120.5 mV at ss_bcs_hot, where the schematic of commit 0eda962 gave
+92.5 mV against the 100 mV mark; it still starts lowest there (x at 0.39 V). That miss
+was not isolated on the schematic (its log held only x before and after the step).
+Between the two runs the core's cells lost only their estimated wire loads and XMnh was
+split into two fingers, so the difference is the drawn core: its extracted netlist in
+place of the estimated loads. Which node's load moved the figure was not probed. The margin at that crossing is
+20 %, the smallest of any row here. The short draws 82.8 to 108.9 mA, inside 60 to
+200 mA, and the shifters draw at most 0.166 uA against 0.2 uA. The layout margins were
+not part of this run; the locked rows on the extracted core are in Drawn core.
 
 **The crossings run stopped on the drawn core.** Once the detector's blanking check in
 benches/blank.inc read the switch gate by its extracted name

@@ -127,11 +127,16 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
      - Partly mended. The balance sink's gate is now the detector stage's input, so only
        the two sinks' own mismatch is offset and the systematic part is gone (1.2001 V at
        the first point, was 1.1899 V), and the PMOS mirror is 160u/4u. The 30-sample run
-       at tt gave 2 of 149 values outside (1.1779 to 1.2260 V, one sample at 5 mA).
+       at tt gave 2 of 149 values outside on the schematic after that change (1.1779 to
+       1.2260 V), and 12 of 150 (1.1735 to 1.2423 V) on the extracted core in the CI
+       run of commit 1f4cb6a.
        The mismatch budget gives 14.9 and 17.7 mV of output sigma at 50 uA, mostly the
        detector's sinks, and 6.5 to 7.9 mV at 5 and 50 mA, mostly the tracked folding
        sinks. Cutting the sinks' current cost the detector its bandwidth (six variants in
-       the design notes). The 200-sample run is not made.
+       the design notes). The 200-sample run (make mc200 on commit
+       ece6e7d, extracted core) puts 52 of 1000 values outside, all at the 50 uA
+       points, with 15.4 and 14.8 mV of output sigma there and 6.5 to 7.9 mV at 5 and
+       50 mA.
      - ``ldo`` vout_static_mc (listed in signoff/pending); ``make budget``
    * - R18
      - Nothing pulls the output down after a light-load overshoot, x winds up after a
