@@ -90,43 +90,61 @@ bias coming up cannot pull x to ground, and ibias is bypassed by a 2.4 pF cmim b
 
 ## Results
 
-All figures are from the transistor schematic with estimated wire loads, over the five
-corners of the specification (tt; ss at -40 and 125 C and 3.0 V; ff at -40 and 125 C and
-3.6 V). They come from `bash .ci/run` on a clean clone of commit 3d473ac with an empty
-HOME. The commits after it change only documents.
+Every figure below is from the extracted core: Magic's netlist of the drawn ldo_core
+(layout/core.py) with the schematics of ldo_pass (with its wiring estimate), ldo_fb,
+ldo_sink and ldo_ls, over the five corners of the specification (tt; ss at -40 and 125 C
+and 3.0 V; ff at -40 and 125 C and 3.6 V). They come from `bash .ci/run` on a clean clone
+of commit f0a9e9b with an empty HOME, and the commits after it change only the README.
+signoff's own table calls these rows "on the schematic", because the four blocks around
+the core have no layout.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| High range undershoot, 0.5 to 50 mA | 40 mV | 12.4 to 14.2 mV | 28.9 mV | ff_hot, 5 mOhm | met |
-| High range overshoot | 40 mV | 14.4 to 15.1 mV | 20.8 mV | ss_hot, 5 mOhm | met |
-| Low range undershoot, 50 uA to 5 mA | 30 mV | 6.6 mV | 22.8 mV | ff_hot, 50 mOhm | met |
-| Low range overshoot | 30 mV | 5.1 mV | 12.1 mV | ff_hot, 5 mOhm | met |
-| High range phase margin | 45 deg | 63.9 deg | 49.9 deg | ss_cold, 50 mA, 5 mOhm | met |
-| Low range phase margin | 45 deg | 69.1 deg | 66.6 deg | ff_cold, 50 uA, 5 mOhm | met |
-| Buffer local loop phase margin | 45 deg | 68.0 deg | 66.3 deg | ss_cold, 50 mA | met |
-| Supply rejection, 100 kHz, 50 mA | 26 dB | 45.6 dB | 41.7 dB | ss_hot | met |
+| High range undershoot, 0.5 to 50 mA | 40 mV | 14.1 to 15.8 mV | 33.3 mV | ff_hot, 5 mOhm | met |
+| High range overshoot | 40 mV | 16.2 to 17.0 mV | 23.1 mV | ss_hot, 5 mOhm | met |
+| Low range undershoot, 50 uA to 5 mA | 30 mV | 7.5 mV | 22.7 mV | ff_hot, 50 mOhm | met |
+| Low range overshoot | 30 mV | 5.5 mV | 12.4 mV | ff_hot, 5 mOhm | met |
+| High range phase margin | 45 deg | 62.8 deg | 51.4 deg | ss_cold, 50 mA, 5 mOhm | met |
+| Low range phase margin | 45 deg | 66.4 deg | 63.5 deg | ff_cold, 50 uA, 5 mOhm | met |
+| Buffer local loop phase margin | 45 deg | 70.2 deg | 69.2 deg | ff_cold, 50 mA | met |
+| Supply rejection, 100 kHz, 50 mA | 26 dB | 46.4 dB | 41.5 dB | ss_hot | met |
 | High range quiescent current | 200 uA | 43.9 uA | | tt | met |
 | Low range quiescent current | 40 uA | 31.7 uA | | tt | met |
-| Static output, line, load, corners | 1.2 V, 2 % | 1.1997 to 1.2003 V | 1.2163 V | ff_hot, 3.6 V | met |
-| Static output, 30 mismatch samples | 1.2 V, 2 % | 1.1732 to 1.2325 V | 6 of 150 outside | tt | unmet, listed |
+| Static output, line, load, corners | 1.2 V, 2 % | 1.1997 to 1.2002 V | 1.2164 V | ff_hot, 3.6 V | met |
+| Static output, 30 mismatch samples | 1.2 V, 2 % | 1.1735 to 1.2423 V | 12 of 150 outside | tt | unmet, listed |
 | Regulates after power-up, 5 mA | 1.2 V, 2 % | 1.2000 V | 1.1999 V | ff_hot | met |
-| Range change under 5 mA (stretch) | 30 mV | 4.6 mV | 4.9 mV | ss_cold | met |
+| Range change under 5 mA (stretch) | 30 mV | 4.3 mV | 4.85 mV | ff_hot | met |
+
+Outside CI, `make mc200` ran dc at tt over 200 mismatch samples on the extracted core
+(commit ece6e7d, whose circuit is that of f0a9e9b): 52 of 1000 static values fall
+outside, 1.1586 to 1.2423 V, all on the two 50 uA points, with 15.4 and 14.8 mV of output
+sigma there and 6.5 to 7.9 mV at 5 and 50 mA. `make crossings` on the same commit met
+every row at all ten crossings (design notes, Crossings).
 
 The step figures are the worst deviation either way after each edge, from the level
 settled before it, and every static, step and quiescent window prints the slope of vout.
-The slopes stay under 0.1 mV per 100 us except on the low range 50 uA level at ff_hot
-(2.28 in dc, 0.54 before the low range step), where pass leakage carries most of the
-load, so those two slope rows are listed.
+The slopes stay under 0.1 mV per 100 us except on the low range 50 uA level (2.21 in dc
+at ff_hot, 3.6 V, and up to 0.86 at ss_hot and 0.68 at tt; 0.54 before the low range
+step at ff_hot), where the output comes down to the light-load level through the load
+alone, so those two slope rows are listed.
 
 The design review's cases in signoff/review.toml, from the same run: the detector's x
-rises at least 317 mV (ss_hot), the restart and vcore-return peaks stay at 1.2001 V, the
-output is within 0.84 mV of its level 200 us after start-up and within 0.006 mV after the
-high range release, the inrush is at most 137 mA and a short draws 92.5 mA at ff_hot.
-Three rows are missed and listed: the recovery after the low range release at ff_hot
-(6.47 mV against 3 mV), the phase margin with the tail's tracking held at its 0.5 mA
-value under 50 mA (26.0 degrees at ss_cold) and with every tracking node held at its
-50 mA value under 0.5 mA (34.2 degrees at ff_hot). The SOA count (stretch) is 190
-devices at worst, an upper bound that includes Newton iterates.
+rises at least 256 mV (ss_hot), the restart and vcore-return peaks stay at 1.2001 V, the
+output is within 0.81 mV of its level 200 us after start-up and within 0.0074 mV after
+the high range release, the inrush is at most 129.1 mA and a short draws 85.2 to
+102.4 mA. Four rows are missed and listed: the recovery after the low range release at
+ff_hot (6.32 mV against 3 mV), the output sink's current at the settled 50 uA point on
+one mismatch sample at ff_cold (4.05 uA against 0.5 uA, from that sample's offset), the
+phase margin with the tail's tracking held at its 0.5 mA value under 50 mA (29.2 degrees
+at ss_cold) and with every tracking node held at its 50 mA value under 0.5 mA (31.4
+degrees at ff_hot). The SOA count (stretch) was not measured in this run, because its
+ff_cold run stopped at the operating point.
+
+The drawn core alone (signoff/core.toml, same run) is clean in DRC and LVS, and its gain
+from fb to the pass gate is 75.7 dB at tt and 75.2 dB at worst (ff_hot) against 60 dB.
+It measures 104,260 um2, with 92 NMOS and 99 PMOS fingers:
+
+![The drawn core](doc/plots/core_layout.png)
 
 The high-range load step at tt is below, from the first cut. The step is made 270 us
 after enable, and the undershoot is read from the settled 0.5 mA level (1.1904 V at tt).
@@ -154,22 +172,38 @@ open the verdict is SIGNOFF OPEN, and signoff/pending lists what is open.
 
 ## Running
 
-On a fresh machine with the kit under $PDK_ROOT, ngspice and signoff:
+On a fresh machine with the kit under $PDK_ROOT, ngspice, signoff and a Python with the
+klayout module named by PYTHON_EXE:
 
 ```
 apt-get install -y tcl tcllib gnuplot-nox make patch
+export PYTHON_EXE=/opt/eda/bin/python3
 make func        # power-up and high-range load step at tt, with doc/plots/load_step_tt.png
 make test        # the measurement tests, as CI runs them
 ```
 
-`bash .ci/run` installs the packages, runs `make test`, runs `signoff run` on every
-configuration in signoff/ and prints signoff/pending. On a clean clone of commit 3d473ac
-with an empty HOME, on 8 cores, it took 2736 s after the package install, over the
-1800 s aim: ldo 1338 s, review 1334 s, which now holds 30 held-tracking stability runs
-beside the 60 mismatch runs of the output sink's settled current. It ended with SIGNOFF
-OPEN for ldo and review and SIGNOFF PASS for ls_cross, and exit 0. `make crossings`
-runs the blocks' shortest benches at the crossings beyond the five corners, `make op`
-the core's operating points and `make budget` the mismatch budget, all outside CI.
+`bash .ci/run` installs the packages, runs `make test`, draws the core (`make core`),
+counts our own rule checks on it (`make rules`), runs `signoff run` on every
+configuration in signoff/ and prints signoff/pending. On a clean clone of commit f0a9e9b
+with an empty HOME, on 8 cores, it took 4445 s after the package install, well over the
+1800 s aim: the spec check of ldo took 2224 s and that of review 2109 s, both on the
+extracted core; the CI of commit 3d473ac, on the schematic, took 2736 s in all. It ended
+with SIGNOFF PASS for core and ls_cross, SIGNOFF OPEN for ldo and review (every failed
+row on the pending list), and our own rule count at 0.
+
+The other targets run outside CI:
+
+```
+make core             # draw ldo_core into build/core/ldo_core.gds (layout/core.py)
+make rules            # LU.b and wide-metal spacing count on the drawn core, must be 0
+make plots            # the Bode plots, the tt load step and doc/plots/core_layout.png
+make mc200 JOBS=7     # dc at tt over 200 mismatch samples, on the extracted core
+make crossings JOBS=2 # each block's shortest bench at the crossings, extracted core
+make op               # operating point of every core device, into doc/op_table.rst
+make budget           # output sigma of each device group, into doc/mismatch_budget.rst
+```
+
+JOBS sets how many ngspice runs go in parallel, one thread each.
 
 ## Files
 
@@ -185,10 +219,11 @@ the core's operating points and `make budget` the mismatch budget, all outside C
 
 ## Open items
 
-Everything in signoff/pending: the static output over mismatch, the settled slopes of
-dc and tran_lo and the recovery after the low range release at ff_hot, the offset
-budget's 4.5 mV target and the 200-sample run, the held-tracking rows (the step up with
-the tail and sinks lagging, and the first microseconds after a release), the layout
-margins and crossings, the drawn core and its rule checks, the real-number model, the
-range controller with its bench and flow, the planted faults for the model, the layout
-and the logic, and the datasheet.
+Everything in signoff/pending: the static output over mismatch and the offset budget's
+4.5 mV target, the output sink's settled current on the sample with the largest offset,
+the settled slopes of dc and tran_lo and the recovery after the low range release at
+ff_hot, the held-tracking rows (the step up with the tail and sinks lagging, and the
+first microseconds after a release), our own rule count on the drawn core (a command
+signoff cannot take as a row), the SOA list, the real-number model, the range controller
+with its bench and flow, the planted faults for the model and the logic, and the
+datasheet.
