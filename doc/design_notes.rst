@@ -788,18 +788,18 @@ estimated wire loads. Worst over the five corners:
      - 43.9 and 31.7 uA
      - 43.9 and 31.7 uA
 
-The high range steps grew by 2 to 4 mV, mostly on x and the cascode nodes, whose wire
-capacitance in the drawn core is larger than the estimate was; they keep 17 % of their
-limit as margin. The high range phase margin rose by 1.5 degrees at ss_cold, so the 5-degree
-target left for the layout, which the schematic missed by 0.1 degree, is met on the
-extracted core; the low range margin fell by 3 degrees and keeps 18 degrees. The 30
-mismatch samples spread wider (sigma 17.3 and 18.4 mV at the two 50 uA points, 7.3 to
-9.8 mV at 5 and 50 mA, all from that run), because each finger of the drawn core is a
-device of its own to the mismatch model and the draws differ from the schematic's; the
-spread is close to the budget's 14.9 and 17.7 mV at 50 uA and 6.5 to 7.9 mV at the
-other points. ldo_core alone (signoff/core.toml, same run) is clean in DRC and LVS, and
-its gain from fb to the pass gate is 75.7 dB at tt (75.2 at ff_hot, 77.8 at ss_cold)
-against 60 dB. The core measures 104,260 um2 and holds 92 NMOS and 99 PMOS fingers.
+The high range steps grew by 2 to 4 mV and keep 17 % of their limit as margin; which
+node's extracted capacitance moved them was not probed. The high range phase margin rose
+by 1.5 degrees at ss_cold, so the 5-degree target left for the layout, which the
+schematic missed by 0.1 degree, is met on the extracted core; the low range margin fell
+by 3 degrees and keeps 18 degrees. The 30 mismatch samples spread wider (sigma 17.3 and
+18.4 mV at the two 50 uA points, 7.3 to 9.8 mV at 5 and 50 mA, all from that run). The
+drawn core has a device for every finger, so the mismatch draws are not the schematic's;
+whether that alone explains the wider spread was not checked. The spread is close to the
+budget's 14.9 and 17.7 mV at 50 uA and 6.5 to 7.9 mV at the other points. ldo_core alone
+(signoff/core.toml, same run) is clean in DRC and LVS, and its gain from fb to the pass
+gate is 75.7 dB at tt (75.2 at ff_hot, 77.8 at ss_cold) against 60 dB. The core measures
+104,260 um2 and holds 92 NMOS and 99 PMOS fingers.
 
 The review's cases in the same run: the detector's x rises at least 256 mV (ss_hot,
 317 mV on the schematic), the restart and vcore-return peaks stay at 1.2001 V, the output
@@ -811,17 +811,16 @@ under 0.5 mA (34.2). The SOA count's ff_cold run stopped at its operating point
 (timestep too small), so that stretch row was not measured in this run.
 
 **The output sink leaks on one mismatch sample.** ``sink_settled`` met on the schematic
-(CI run of commit 3d473ac) and fails on the extracted core: 4.05 uA at ff_cold on
-sample 26, against 0.5 uA, while the other 59 values are under 0.00001 uA. The bench's
-own figure shows why: that sample's offset puts fb 18.5 mV above vref at the settled
-50 uA point at ff_cold and 21.5 mV at ss_cold. The sink trips 20 mV above the settled
-point at fb, less its own mismatch, so on this sample the sink holds the output where
-the amplifier would have put it higher. The same sample gives the worst static output
-of ``vout_static_mc`` (1.2423 V at tt). The cause is the amplifier's offset, not the
-sink: a threshold above three sigma of that offset at fb (about 27 mV from the 30
-samples) would leave the sink idle through most of a 40 mV overshoot, and the recovery
-rows need it. The row is listed in signoff/pending with the offset; no attempt on it was
-made here.
+(CI run of commit 3d473ac) and fails on the extracted core: 4.05 uA at ff_cold on sample
+26, against 0.5 uA, while the other 59 values are under 0.00001 uA. The bench's own
+figure shows why: that sample's offset puts fb 18.5 mV above vref at the settled 50 uA
+point at ff_cold and 21.5 mV at ss_cold. The sink trips 20 mV above the settled point at
+fb, less its own mismatch, so on this sample at ff_cold it conducts. The same sample
+gives the worst static output of ``vout_static_mc`` (1.2423 V at tt). The cause is the
+amplifier's offset, not the sink: a threshold above three sigma of that offset at fb
+(about 27 mV from the 30 samples) would leave the sink idle through most of a 40 mV
+overshoot, and the recovery rows need it. The row is listed in signoff/pending with the
+offset; no attempt on it was made here.
 
 Operating points
 ----------------
@@ -957,15 +956,16 @@ shifters' outputs that follow both edges and their static current (``ls_cross``)
      - 0.166
 
 Every block works at every crossing, and every figure meets its row. The detector's
-smallest rise is 120.5 mV at ss_bcs_hot, where the schematic of commit 0eda962 gave
-92.5 mV against the 100 mV mark; it still starts lowest there (x at 0.39 V). That miss
-was not isolated on the schematic (its log held only x before and after the step).
-Between the two runs the core's cells lost only their estimated wire loads and XMnh was
-split into two fingers, so the difference is the drawn core: its extracted netlist in
-place of the estimated loads. Which node's load moved the figure was not probed. The margin at that crossing is
-20 %, the smallest of any row here. The short draws 82.8 to 108.9 mA, inside 60 to
-200 mA, and the shifters draw at most 0.166 uA against 0.2 uA. The layout margins were
-not part of this run; the locked rows on the extracted core are in Drawn core.
+smallest rise is 120.5 mV at ss_bcs_hot, where the schematic of commit 0eda962 gave 92.5
+mV against the 100 mV mark; it still starts lowest there (x at 0.39 V). That miss was not
+isolated on the schematic (its log held only x before and after the step). Between the
+two runs the core's cells lost only their estimated wire loads and XMnh was split into
+two fingers, so the difference is the drawn core: its extracted netlist in place of the
+estimated loads. Which node's load moved the figure was not probed. The margin at that
+crossing is 20 %; the shifters' static current keeps 17 % at ff_wcs_cold. The short draws
+82.8 to 108.9 mA, inside 60 to 200 mA, and the shifters draw at most 0.166 uA against 0.2
+uA. The layout margins were not part of this run; the locked rows on the extracted core
+are in Drawn core.
 
 **The crossings run stopped on the drawn core.** Once the detector's blanking check in
 benches/blank.inc read the switch gate by its extracted name

@@ -94,9 +94,9 @@ Every figure below is from the extracted core: Magic's netlist of the drawn ldo_
 (layout/core.py) with the schematics of ldo_pass (with its wiring estimate), ldo_fb,
 ldo_sink and ldo_ls, over the five corners of the specification (tt; ss at -40 and 125 C
 and 3.0 V; ff at -40 and 125 C and 3.6 V). They come from `bash .ci/run` on a clean clone
-of commit f0a9e9b with an empty HOME, and the commits after it change only the README.
-signoff's own table calls these rows "on the schematic", because the four blocks around
-the core have no layout.
+of commit f0a9e9b with an empty HOME, and the commits after it change only documents and
+the reasons' wording in signoff/pending. signoff's own table calls these rows "on the
+schematic", because the four blocks around the core have no layout.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
