@@ -2,6 +2,7 @@ Static output at 50 uA, 5 mA and 50 mA in the high range, 50 uA and 5 mA in the 
 
 .include ../cells/ldo_top.spice
 .include board.spice
+.include ramp.inc
 
 * supplies and bias ramp from 0 in 20 us, enable at 30 us in the high range at 50 uA
 * then 5 mA, 50 mA and 5 mA, the low range at 5 mA, and 50 uA
@@ -25,7 +26,7 @@ xcap vout 0 mlcc esr=0.01
 iload vout 0 pwl(0 0 30u 0 31u 50u {t_mid} 50u {t_mid+1u} 5m {t_full} 5m {t_full+1u} 50m
 + {t_back} 50m {t_back+1u} 5m {t_light} 5m {t_light+1u} 50u)
 
-.tran 20n {t_end}
+.tran 20n {t_end} 0 1u
 
 * high range, 50 uA
 .meas tran early_1 avg v(vout) from={t_mid-20u} to={t_mid-10u}

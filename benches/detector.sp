@@ -2,6 +2,7 @@ Sign of the fast path: x must rise when vsense steps up, with the loop broken
 
 .include ../cells/ldo_top.spice
 .include board.spice
+.include ramp.inc
 
 * vsense is driven, not tied to vout, so the loop is open. It sits 10 mV low, which
 * holds x at its low end, and steps 30 mV up at 200 us, once the soft-start ramp has
@@ -18,13 +19,16 @@ vhi1 hi1_drive 0 {vcore}
 rhi1 hi1_drive hi1 1k
 vhi0 hi0_drive 0 {vcore}
 rhi0 hi0_drive hi0 1k
-vsense_drive vsense 0 pwl(0 0 20u 1.19 {t_step} 1.19 {t_step+0.1u} 1.22)
+* The flat corners at the ends of the two windows put time points there, since an
+* average reads on to the first point past its window.
+vsense_drive vsense 0 pwl(0 0 20u 1.19 {t_step-1u} 1.19 {t_step} 1.19 {t_step+0.1u} 1.22
++ {t_step+0.4u} 1.22 {t_step+0.5u} 1.22)
 
 xdut vdd 0 vcore vout vsense vref ibias en hi1 hi0 ldo_top
 xcap vout 0 mlcc esr=0.01
 rload vout 0 2.4k
 
-.tran 10n {t_step+2u}
+.tran 10n {t_step+2u} 0 1u
 .meas tran x_before avg v(xdut.xcore.x) from={t_step-1u} to={t_step}
 .meas tran x_after avg v(xdut.xcore.x) from={t_step+0.4u} to={t_step+0.5u}
 .meas tran x_rise_mv param='(x_after - x_before)*1000'

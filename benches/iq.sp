@@ -2,6 +2,7 @@ Quiescent current at 50 uA load, high range then low range
 
 .include ../cells/ldo_top.spice
 .include board.spice
+.include ramp.inc
 
 * supplies and bias ramp from 0 in 20 us, enable at 30 us
 vsupply vdd 0 pwl(0 0 20u {vdd})
@@ -28,7 +29,7 @@ iload vout 0 pwl(0 0 30u 0 31u 50u)
 * start-up overshoot is still draining, the capacitor carries part of the load, so its
 * current (1 uF times the mean slope of vout) is added back. The slope is printed too,
 * because a figure read on a moving output is only as good as that correction.
-.tran 20n 1000u
+.tran 20n 1000u 0 1u
 .meas tran supply_hi avg i(vsupply) from=450u to=500u
 .meas tran supply_lo avg i(vsupply) from=950u to=1000u
 .meas tran early_hi avg v(vout) from=450u to=475u

@@ -2,6 +2,7 @@ Output with the vsense pin left open, 5 mA
 
 .include ../cells/ldo_top.spice
 .include board.spice
+.include ramp.inc
 
 * vsense is wired to nothing outside, so the 5 kOhm link alone closes the loop
 vsupply vdd 0 pwl(0 0 20u {vdd})
@@ -20,6 +21,6 @@ xdut vdd 0 vcore vout open_sense vref ibias en hi1 hi0 ldo_top
 xcap vout 0 mlcc esr=0.01
 iload vout 0 pwl(0 0 30u 0 31u 5m)
 
-.tran 20n 400u
+.tran 20n 400u 0 1u
 .meas tran vout_v avg v(vout) from=380u to=400u
 .end

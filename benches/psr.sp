@@ -2,6 +2,7 @@ Supply rejection at 100 kHz and 50 mA, high range
 
 .include ../cells/ldo_top.spice
 .include board.spice
+.include ramp.inc
 
 * supplies ramp from 0 in 20 us, enable at 30 us; 20 mV of 100 kHz on vdd from 350 us
 vsupply supply 0 pwl(0 0 20u {vdd})
@@ -21,6 +22,6 @@ xdut vdd 0 vcore vout vout vref ibias en hi1 hi0 ldo_top
 xcap vout 0 mlcc esr=0.01
 iload vout 0 pwl(0 0 30u 0 60u 50m)
 
-.tran 10n 450u
+.tran 10n 450u 0 0.2u
 .include tone.inc
 .end

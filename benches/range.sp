@@ -2,6 +2,7 @@ Output deviation when the range changes under 5 mA
 
 .include ../cells/ldo_top.spice
 .include board.spice
+.include ramp.inc
 
 * supplies ramp from 0 in 20 us, enable at 30 us in the low range
 * up at 300 us, hi0 then hi1 1 us later; down at 400 us, hi1 then hi0
@@ -21,7 +22,7 @@ xdut vdd 0 vcore vout vout vref ibias en hi1 hi0 ldo_top
 xcap vout 0 mlcc esr=0.01
 iload vout 0 pwl(0 0 30u 0 60u 5m)
 
-.tran 20n 500u
+.tran 20n 500u 0 1u
 .meas tran before_up avg v(vout) from=290u to=300u
 .meas tran up_low min v(vout) from=300u to=400u
 .meas tran up_high max v(vout) from=300u to=400u

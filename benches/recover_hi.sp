@@ -2,6 +2,7 @@ Recovery after the high range release, 50 to 0.5 mA
 
 .include ../cells/ldo_top.spice
 .include board.spice
+.include ramp.inc
 
 vsupply vdd 0 pwl(0 0 20u {vdd})
 vcore_supply vcore 0 pwl(0 0 20u {vcore})
@@ -22,7 +23,7 @@ xcap vout 0 mlcc esr=0.005
 iload vout 0 pwl(0 0 30u 0 31u 0.5m 300u 0.5m 300.1u 50m 400u 50m 400.1u 0.5m)
 
 .param t_check=600u t_end=1000u
-.tran 20n {t_end}
+.tran 20n {t_end} 0 1u
 .meas tran x_peak_v max v(xdut.xcore.x) from=400u to=1000u
 .include recover.inc
 .end

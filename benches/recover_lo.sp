@@ -2,6 +2,7 @@ Recovery after the low range release, 5 mA to 50 uA
 
 .include ../cells/ldo_top.spice
 .include board.spice
+.include ramp.inc
 
 vsupply vdd 0 pwl(0 0 20u {vdd})
 vcore_supply vcore 0 pwl(0 0 20u {vcore})
@@ -22,7 +23,7 @@ xcap vout 0 mlcc esr=0.005
 iload vout 0 pwl(0 0 30u 0 31u 5m 300u 5m 300.1u 50u)
 
 .param t_check=500u t_end=1000u
-.tran 20n {t_end}
+.tran 20n {t_end} 0 1u
 .meas tran release_peak_v max v(vout) from=300u to=1000u
 .meas tran x_peak_v max v(xdut.xcore.x) from=300u to=1000u
 .include recover.inc

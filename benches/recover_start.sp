@@ -2,6 +2,7 @@ Recovery after start-up at 50 uA in the high range, and the inrush
 
 .include ../cells/ldo_top.spice
 .include board.spice
+.include ramp.inc
 
 vsupply vdd 0 pwl(0 0 20u {vdd})
 vcore_supply vcore 0 pwl(0 0 20u {vcore})
@@ -20,7 +21,7 @@ xcap vout 0 mlcc esr=0.01
 iload vout 0 pwl(0 0 30u 0 31u 50u)
 
 .param t_check=230u t_end=1000u
-.tran 20n {t_end}
+.tran 20n {t_end} 0 1u
 .meas tran inrush_peak_a max par('-i(vsupply)') from=30u to=130u
 .meas tran inrush_ma param='inrush_peak_a*1000'
 .meas tran start_peak_v max v(vout) from=30u to=1000u

@@ -2,6 +2,15 @@ Supply and enable sequences: vdd before vcore, vcore lost, enable toggled under 
 
 .include ../cells/ldo_top.spice
 .include board.spice
+.include ramp.inc
+
+* the same pacing through each vcore edge, where the shifters wake or lose their supply
+vpace_up pace_up 0 pulse(0 1 100u 50n 50n 50n 200n 26)
+rpace_up pace_up 0 1meg
+vpace_lost pace_lost 0 pulse(0 1 400u 50n 50n 50n 200n 26)
+rpace_lost pace_lost 0 1meg
+vpace_back pace_back 0 pulse(0 1 500u 50n 50n 50n 200n 26)
+rpace_back pace_back 0 1meg
 
 * 0 to 100 us: vdd up, vcore absent, en follows vcore; vcore edges take 5 us, because
 * faster ones stop ngspice with a time step too small as the shifters wake
@@ -31,7 +40,7 @@ vload_gate load_gate 0 pwl(0 0 210u 0 210.001u 1)
 sload vout load_node load_gate 0 logic_switch
 rload load_node 0 240
 
-.tran 20n 900u
+.tran 20n 900u 0 1u
 .meas tran vout_absent_max_v max v(vout) from=20u to=100u
 .meas tran gate_absent_min_v min v(xdut.gate) from=20u to=100u
 .meas tran supply_absent avg v(vdd) from=20u to=100u

@@ -2,6 +2,7 @@ High range loop gain, broken at vsense inside the regulator
 
 .include ../cells/ldo_top.spice
 .include board.spice
+.include ramp.inc
 
 .param esr=0.005 iload=5m
 

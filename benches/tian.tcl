@@ -471,6 +471,14 @@ proc build_deck {deck_path subckt net instances header_path netlist_path {nodese
     join $text \n
 }
 
+# Power-up transient with its step limit as a share of its length. The limit lets the
+# integrator stretch its step once the output has settled. Only the last three steps'
+# worth is kept, or a fine step writes gigabytes.
+proc settle_analysis {length share} {
+    format "tran %g %g %g %g" [expr {$length / 2000.0}] $length \
+        [expr {$length * (1.0 - 3.0 * $share)}] [expr {$length * $share}]
+}
+
 # Operating point from a run that can't miss it: either the named source swept up from
 # 0 V (--ramp) or a transient from power-up (--settle), with every node's last value
 # written as a nodeset. High-gain loops at light load fail ngspice's own operating point,
@@ -480,31 +488,32 @@ proc start_nodesets {folder text mode value} {
         fail "$mode value '$value' is not a positive number"
     }
     lassign $mode kind source
+
+    # The power-up can stop on a time step too small while the supplies ramp, on a NaN at
+    # the bias node or in a shifter latch, and no step limit avoids it every time. Each
+    # retry takes a ten times smaller limit, and so another path through the ramp. The
+    # failures come in the first 20 us, so a failed try costs little.
     if {$kind eq "ramp"} {
-        set analysis "dc $source 0 $value [expr {$value / 1000.0}]"
+        set analyses [list "dc $source 0 $value [expr {$value / 1000.0}]"]
     } else {
-        # A step limit, because the power-up otherwise stops now and then with a time
-        # step too small at the bias node while the supplies ramp. Only the last 0.1 %
-        # is kept, or a ringing start writes gigabytes.
-        set analysis "tran [expr {$value / 2000.0}] $value [expr {$value * 0.999}] [expr {$value / 10000.0}]"
+        set analyses [lmap share {1e-2 1e-3 1e-4 1e-5} {settle_analysis $value $share}]
     }
-    set control [list ".control" "set num_threads=1" "set numdgt=15" "set wr_singlescale" \
-        "set wr_vecnames" $analysis "wrdata tian_start.txt all" ".endc" ".end"]
     set lines [split $text \n]
     set cut [lsearch -exact $lines ".control"]
     set lines [lsearch -all -inline -not -glob [lrange $lines 0 [expr {$cut - 1}]] {.save *}]
 
     # A point of the ramp may need ngspice's transient fallback. The operating point of
     # the loop-gain runs must not, and is checked there.
-    # The power-up can still stop on a time step too small now and then; one retry with
-    # a ten times smaller step limit gets past it.
-    if {[catch {simulate $folder tian_start [join [concat $lines $control] \n]} message]} {
-        if {$kind ne "settle"} {
-            fail $message
+    foreach analysis $analyses {
+        set control [list ".control" "set num_threads=1" "set numdgt=15" "set wr_singlescale" \
+            "set wr_vecnames" $analysis "wrdata tian_start.txt all" ".endc" ".end"]
+        if {![catch {simulate $folder tian_start [join [concat $lines $control] \n]} message]} {
+            set message ""
+            break
         }
-        set analysis "tran [expr {$value / 2000.0}] $value [expr {$value * 0.999}] [expr {$value / 100000.0}]"
-        lset control 5 $analysis
-        simulate $folder tian_start [join [concat $lines $control] \n]
+    }
+    if {$message ne ""} {
+        fail $message
     }
 
     set path [file join $folder tian_start.txt]

@@ -2,6 +2,7 @@ High range load step, 0.5 to 50 mA and back in 100 ns
 
 .include ../cells/ldo_top.spice
 .include board.spice
+.include ramp.inc
 
 .param esr=0.005
 
@@ -25,6 +26,6 @@ xcap vout 0 mlcc esr={esr}
 iload vout 0 pwl(0 0 30u 0 31u 0.5m {t_up} 0.5m {t_up+100n} 50m {t_down} 50m {t_down+100n} 0.5m)
 
 .param t_up=300u t_down=400u t_end=500u
-.tran 20n {t_end}
+.tran 20n {t_end} 0 1u
 .include step.inc
 .end

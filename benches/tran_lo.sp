@@ -2,6 +2,7 @@ Low range load step, 50 uA to 5 mA and back in 100 ns
 
 .include ../cells/ldo_top.spice
 .include board.spice
+.include ramp.inc
 
 .param esr=0.005
 
@@ -26,6 +27,6 @@ xcap vout 0 mlcc esr={esr}
 iload vout 0 pwl(0 0 30u 0 31u 50u {t_up} 50u {t_up+100n} 5m {t_down} 5m {t_down+100n} 50u)
 
 .param t_up=1m t_down=1.1m t_end=1.2m
-.tran 20n {t_end}
+.tran 20n {t_end} 0 1u
 .include step.inc
 .end
