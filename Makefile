@@ -14,6 +14,7 @@ test:
 	tclsh tests/test_measures.tcl
 	tclsh tests/test_op.tcl
 	tclsh tests/test_budget.tcl
+	tclsh tests/test_compare.tcl
 	$(PYTHON_EXE) tests/test_rules.py
 
 # the drawn core and its picture
