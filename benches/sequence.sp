@@ -18,9 +18,9 @@ rpace_back pace_back 0 1meg
 * 200 us: en up; 210 us: 240 Ohm load (5 mA)
 * 400 us: vcore lost with vdd up; 500 us: vcore back
 * 650 us: en low for 50 us under the load, then up again
-vsupply vdd 0 pwl(0 0 20u {vdd})
+vsupply vdd 0 pwl(0 0 10u {vdd})
 vcore_supply vcore 0 pwl(0 0 100u 0 105u {vcore} 400u {vcore} 405u 0 500u 0 505u {vcore})
-ibias_source vdd ibias pwl(0 0 20u 1u)
+ibias_source vdd ibias pwl(0 0 10u 1u)
 vref_source vref_ideal 0 0.6
 rref vref_ideal vref 10k
 een en_drive 0 vcore 0 1
