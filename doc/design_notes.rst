@@ -843,12 +843,12 @@ outside an NWell within 20 um of a substrate tie (LU.b, read as every part rathe
 every shape), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. It
 prints the count of each and their sum as ``rule_violations``. tests/test_rules.py draws
 small layouts (one violation of each rule, the same layout made legal, a short run, a
-missing, a garbled and a wrong cell) and is part of ``make test``. ``make rules`` runs
-it on the drawn core and fails unless the sum is zero, and .ci/run calls it. It cannot
-be a row of signoff/core.toml, because signoff takes a command bench's figures only from
-a run that reads the netlist it simulates, and this count reads the GDS. The planted
-fault core_tie_short (the substrate strip stopped halfway along the NMOS row) is caught
-by it there, with 51 N+ areas beyond reach (commit 5b8fb2d).
+missing, a garbled and a wrong cell) and is part of ``make test``. signoff/core_rules.toml
+runs it on the drawn core as a command bench with no corners, since no corner changes
+the GDS, and its row ``rule_count`` holds the sum at zero. The planted fault
+core_tie_short (the substrate strip stopped halfway along the NMOS row) is aimed at that
+row; on commit 5b8fb2d it left 51 N+ areas beyond reach. ``make rules`` prints the same
+count outside signoff.
 
 Crossings
 ---------
