@@ -4,14 +4,14 @@ Static output at 50 uA, 5 mA and 50 mA in the high range, 50 uA and 5 mA in the 
 .include board.spice
 .include ramp.inc
 
-* supplies and bias ramp from 0 in 10 us, enable at 30 us in the high range at 50 uA
+* supplies and bias ramp from 0 in 5 us, enable at 30 us in the high range at 50 uA
 * then 5 mA, 50 mA and 5 mA, the low range at 5 mA, and 50 uA
 * Each point is read over the 20 us before the next change, with the slope of vout
 * over the same window, so a point that has not settled shows in its own run.
 .param t_mid=400u t_full=500u t_back=600u t_low=650u t_light=750u t_end=1000u
-vsupply vdd 0 pwl(0 0 10u {vdd})
-vcore_supply vcore 0 pwl(0 0 10u {vcore})
-ibias_source vdd ibias pwl(0 0 10u 1u)
+vsupply vdd 0 pwl(0 0 5u {vdd})
+vcore_supply vcore 0 pwl(0 0 5u {vcore})
+ibias_source vdd ibias pwl(0 0 5u 1u)
 vref_source vref_ideal 0 0.6
 rref vref_ideal vref 10k
 ven en_drive 0 pwl(0 0 30u 0 30.001u {vcore})

@@ -8,9 +8,9 @@ Sign of the fast path: x must rise when vsense steps up, with the loop broken
 * holds x at its low end, and steps 30 mV up at 200 us, once the soft-start ramp has
 * passed vref by about 0.9 V and no longer shares the vref side of the pair.
 .param t_step=200u
-vsupply vdd 0 pwl(0 0 10u {vdd})
-vcore_supply vcore 0 pwl(0 0 10u {vcore})
-ibias_source vdd ibias pwl(0 0 10u 1u)
+vsupply vdd 0 pwl(0 0 5u {vdd})
+vcore_supply vcore 0 pwl(0 0 5u {vcore})
+ibias_source vdd ibias pwl(0 0 5u 1u)
 vref_source vref_ideal 0 0.6
 rref vref_ideal vref 10k
 ven en_drive 0 pwl(0 0 30u 0 30.001u {vcore})

@@ -4,10 +4,10 @@ Quiescent current at 50 uA load, high range then low range
 .include board.spice
 .include ramp.inc
 
-* supplies and bias ramp from 0 in 10 us, enable at 30 us
-vsupply vdd 0 pwl(0 0 10u {vdd})
-vcore_supply vcore 0 pwl(0 0 10u {vcore})
-ibias_source vdd ibias pwl(0 0 10u 1u)
+* supplies and bias ramp from 0 in 5 us, enable at 30 us
+vsupply vdd 0 pwl(0 0 5u {vdd})
+vcore_supply vcore 0 pwl(0 0 5u {vcore})
+ibias_source vdd ibias pwl(0 0 5u 1u)
 vref_source vref_ideal 0 0.6
 rref vref_ideal vref 10k
 ven en_drive 0 pwl(0 0 30u 0 30.001u {vcore})

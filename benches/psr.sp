@@ -4,11 +4,11 @@ Supply rejection at 100 kHz and 50 mA, high range
 .include board.spice
 .include ramp.inc
 
-* supplies ramp from 0 in 10 us, enable at 30 us; 20 mV of 100 kHz on vdd from 350 us
-vsupply supply 0 pwl(0 0 10u {vdd})
+* supplies ramp from 0 in 5 us, enable at 30 us; 20 mV of 100 kHz on vdd from 350 us
+vsupply supply 0 pwl(0 0 5u {vdd})
 vripple vdd supply sin(0 20m 100k 350u)
-vcore_supply vcore 0 pwl(0 0 10u {vcore})
-ibias_source vdd ibias pwl(0 0 10u 1u)
+vcore_supply vcore 0 pwl(0 0 5u {vcore})
+ibias_source vdd ibias pwl(0 0 5u 1u)
 vref_source vref_ideal 0 0.6
 rref vref_ideal vref 10k
 ven en_drive 0 pwl(0 0 30u 0 30.001u {vcore})

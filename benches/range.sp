@@ -4,11 +4,11 @@ Output deviation when the range changes under 5 mA
 .include board.spice
 .include ramp.inc
 
-* supplies ramp from 0 in 10 us, enable at 30 us in the low range
+* supplies ramp from 0 in 5 us, enable at 30 us in the low range
 * up at 300 us, hi0 then hi1 1 us later; down at 400 us, hi1 then hi0
-vsupply vdd 0 pwl(0 0 10u {vdd})
-vcore_supply vcore 0 pwl(0 0 10u {vcore})
-ibias_source vdd ibias pwl(0 0 10u 1u)
+vsupply vdd 0 pwl(0 0 5u {vdd})
+vcore_supply vcore 0 pwl(0 0 5u {vcore})
+ibias_source vdd ibias pwl(0 0 5u 1u)
 vref_source vref_ideal 0 0.6
 rref vref_ideal vref 10k
 ven en_drive 0 pwl(0 0 30u 0 30.001u {vcore})

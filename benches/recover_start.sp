@@ -4,9 +4,9 @@ Recovery after start-up at 50 uA in the high range, and the inrush
 .include board.spice
 .include ramp.inc
 
-vsupply vdd 0 pwl(0 0 10u {vdd})
-vcore_supply vcore 0 pwl(0 0 10u {vcore})
-ibias_source vdd ibias pwl(0 0 10u 1u)
+vsupply vdd 0 pwl(0 0 5u {vdd})
+vcore_supply vcore 0 pwl(0 0 5u {vcore})
+ibias_source vdd ibias pwl(0 0 5u 1u)
 vref_source vref_ideal 0 0.6
 rref vref_ideal vref 10k
 ven en_drive 0 pwl(0 0 30u 0 30.001u {vcore})

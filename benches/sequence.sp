@@ -4,7 +4,10 @@ Supply and enable sequences: vdd before vcore, vcore lost, enable toggled under 
 .include board.spice
 .include ramp.inc
 
-* the same pacing through each vcore edge, where the shifters wake or lose their supply
+* The vdd ramp keeps its 20 us, so the pacing goes on to its end, and the same pacing
+* covers each vcore edge, where the shifters wake or lose their supply.
+vpace_ramp pace_ramp 0 pulse(0 1 5u 50n 50n 50n 200n 75)
+rpace_ramp pace_ramp 0 1meg
 vpace_up pace_up 0 pulse(0 1 100u 50n 50n 50n 200n 26)
 rpace_up pace_up 0 1meg
 vpace_lost pace_lost 0 pulse(0 1 400u 50n 50n 50n 200n 26)
@@ -18,9 +21,9 @@ rpace_back pace_back 0 1meg
 * 200 us: en up; 210 us: 240 Ohm load (5 mA)
 * 400 us: vcore lost with vdd up; 500 us: vcore back
 * 650 us: en low for 50 us under the load, then up again
-vsupply vdd 0 pwl(0 0 10u {vdd})
+vsupply vdd 0 pwl(0 0 20u {vdd})
 vcore_supply vcore 0 pwl(0 0 100u 0 105u {vcore} 400u {vcore} 405u 0 500u 0 505u {vcore})
-ibias_source vdd ibias pwl(0 0 10u 1u)
+ibias_source vdd ibias pwl(0 0 20u 1u)
 vref_source vref_ideal 0 0.6
 rref vref_ideal vref 10k
 een en_drive 0 vcore 0 1

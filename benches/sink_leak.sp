@@ -4,9 +4,9 @@ Output sink current at the settled 50 uA point, high range
 .include board.spice
 .include ramp.inc
 
-vsupply vdd 0 pwl(0 0 10u {vdd})
-vcore_supply vcore 0 pwl(0 0 10u {vcore})
-ibias_source vdd ibias pwl(0 0 10u 1u)
+vsupply vdd 0 pwl(0 0 5u {vdd})
+vcore_supply vcore 0 pwl(0 0 5u {vcore})
+ibias_source vdd ibias pwl(0 0 5u 1u)
 vref_source vref_ideal 0 0.6
 rref vref_ideal vref 10k
 ven en_drive 0 pwl(0 0 30u 0 30.001u {vcore})
@@ -29,7 +29,7 @@ vmeter vout_copy sink_drain 0
 xsink_copy vdd 0 sink_drain fb_copy vref ibias ramp_copy en_copy ldo_sink
 
 * read 500 us after start-up, once the light-load level left by the soft-start has settled
-.tran 20n 600u 0 1u
+.tran 20n 600u 0 5u
 .meas tran fb_error_mv avg par('(v(xdut.fb) - v(vref))*1000') from=500u to=600u
 .meas tran sink_a avg i(vmeter) from=500u to=600u
 .meas tran sink_ua param='sink_a*1e6'

@@ -7,16 +7,16 @@ High range loop gain, broken at vsense inside the regulator
 .param esr=0.005 iload=5m
 
 * the ramps serve the start-up run that finds the operating point
-vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vcore_supply vcore 0 dc {vcore} pwl(0 0 10u {vcore})
-ibias_source vdd ibias dc 1u pwl(0 0 10u 1u)
+vsupply vdd 0 dc {vdd} pwl(0 0 5u {vdd})
+vcore_supply vcore 0 dc {vcore} pwl(0 0 5u {vcore})
+ibias_source vdd ibias dc 1u pwl(0 0 5u 1u)
 vref_source vref_ideal 0 0.6
 rref vref_ideal vref 10k
 ven en_drive 0 dc {vcore} pwl(0 0 30u 0 30.001u {vcore})
 ren en_drive en 1k
-vhi1 hi1_drive 0 dc {vcore} pwl(0 0 10u {vcore})
+vhi1 hi1_drive 0 dc {vcore} pwl(0 0 5u {vcore})
 rhi1 hi1_drive hi1 1k
-vhi0 hi0_drive 0 dc {vcore} pwl(0 0 10u {vcore})
+vhi0 hi0_drive 0 dc {vcore} pwl(0 0 5u {vcore})
 rhi0 hi0_drive hi0 1k
 
 xdut vdd 0 vcore vout vout vref ibias en hi1 hi0 ldo_top

@@ -7,9 +7,9 @@ Low range loop gain, broken at vsense inside the regulator
 .param esr=0.005 iload=5m
 
 * the ramps serve the start-up run that finds the operating point
-vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vcore_supply vcore 0 dc {vcore} pwl(0 0 10u {vcore})
-ibias_source vdd ibias dc 1u pwl(0 0 10u 1u)
+vsupply vdd 0 dc {vdd} pwl(0 0 5u {vdd})
+vcore_supply vcore 0 dc {vcore} pwl(0 0 5u {vcore})
+ibias_source vdd ibias dc 1u pwl(0 0 5u 1u)
 vref_source vref_ideal 0 0.6
 rref vref_ideal vref 10k
 ven en_drive 0 dc {vcore} pwl(0 0 30u 0 30.001u {vcore})

@@ -6,10 +6,10 @@ Low range load step, 50 uA to 5 mA and back in 100 ns
 
 .param esr=0.005
 
-* supplies ramp from 0 in 10 us, enable at 30 us, low range throughout
-vsupply vdd 0 pwl(0 0 10u {vdd})
-vcore_supply vcore 0 pwl(0 0 10u {vcore})
-ibias_source vdd ibias pwl(0 0 10u 1u)
+* supplies ramp from 0 in 5 us, enable at 30 us, low range throughout
+vsupply vdd 0 pwl(0 0 5u {vdd})
+vcore_supply vcore 0 pwl(0 0 5u {vcore})
+ibias_source vdd ibias pwl(0 0 5u 1u)
 vref_source vref_ideal 0 0.6
 rref vref_ideal vref 10k
 ven en_drive 0 pwl(0 0 30u 0 30.001u {vcore})
