@@ -195,7 +195,7 @@ The other targets run outside CI:
 
 ```
 make core             # draw ldo_core into build/core/ldo_core.gds (layout/core.py)
-make rules            # LU.b and wide-metal spacing count on the drawn core, must be 0
+make rules            # LU.b and wide-metal spacing count on the drawn core (the row of core_rules)
 make plots            # the Bode plots, the tt load step and doc/plots/core_layout.png
 make mc200 JOBS=7     # dc at tt over 200 mismatch samples, on the extracted core
 make crossings JOBS=2 # each block's shortest bench at the crossings, extracted core
@@ -210,10 +210,10 @@ JOBS sets how many ngspice runs go in parallel, one thread each.
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block; ldo_ls.spice is typed out by scripts/ldo_ls.tcl |
-| benches | ngspice decks, the Tian probe (tian.tcl), the SOA count (soa_count.tcl) and the core operating points (op.tcl) |
+| benches | ngspice decks, the step pacing through the supply ramp (ramp.inc), the Tian probe (tian.tcl), the SOA count (soa_count.tcl) and the core operating points (op.tcl) |
 | signoff | the locked limits, the configurations and the open items |
 | tests | tests of the measurements, their cases, and the planted fault |
-| scripts | the shifter netlist writer, the plot script, the mismatch budget and the operating-point table |
+| scripts | the shifter netlist writer, the plot script, the mismatch budget, the operating-point table and the comparison of two runs' figures (compare_values.tcl) |
 | layout | the script that draws ldo_core (core.py), its picture (png.py) and our own count of LU.b and the wide-metal spacing rules (rules.py) |
 | doc | design review, design notes, plots |
 
@@ -223,7 +223,7 @@ Everything in signoff/pending: the static output over mismatch and the offset bu
 4.5 mV target, the output sink's settled current on the sample with the largest offset,
 the settled slopes of dc and tran_lo and the recovery after the low range release at
 ff_hot, the held-tracking rows (the step up with the tail and sinks lagging, and the
-first microseconds after a release), our own rule count on the drawn core (a command
-signoff cannot take as a row), the SOA list, the real-number model, the range controller
-with its bench and flow, the planted faults for the model and the logic, and the
-datasheet.
+first microseconds after a release), the SOA list, the real-number model, the range
+controller with its bench and flow, the planted faults for the model and the logic, and
+the datasheet. Outside the pending list, the current limit rings at about 500 kHz into a
+short at ff_hot (design notes, CI time), which no row judges yet.
