@@ -974,3 +974,134 @@ crossing with no such vector, because the schematic names that net
 ``xdut.xcore.xspike.blank``. The crossings configuration now lists ldo_core with its
 layout key as signoff/ldo.toml does, and ``make crossings`` draws the core first, so the
 run is on the extracted core.
+
+CI time
+-------
+
+The sign-off runs are now about three times cheaper, with every row still judged at the
+same corners, loads, ESR values, supplies and mismatch samples on the extracted core.
+Every transient deck gives ngspice a step limit of 1 us in place of its print step (0.2
+us in ``psr``, whose 100 kHz tone is read by a Fourier integral, and 5 us in
+``sink_leak``, whose window is 100 us long). Before, ``.tran 20n 1.2m`` held the step at
+20 ns over the whole run, though nothing moves for most of it. The load and supply
+corners are breakpoints, and gear with reltol=1e-4 shortens the step by itself around
+every edge. The supplies ramp in 5 us instead of 20 us, well ahead of the enable at
+30 us, and benches/ramp.inc holds the step near 20 ns through the ramp (below). The Tian
+probe's power-up run takes a step limit of 1 % of its length and keeps only its last
+three steps, since its last state serves only as nodesets and held values. .ci/run
+starts ldo and review side by side (four and five ngspice runs at a time on 8 cores),
+with the short configurations beside them on one core each. Four and four took 1808 s,
+and offering both every core was no faster (1913 s, with two 2 ns detector runs of ours
+on the machine as well).
+
+The tables give the CI run of commit 718dadb, made on a clean clone on a machine that
+other simulations shared, with the seconds recorded from its logs when it ran (those
+logs are not kept here), against the CI run of
+commit 3573c07 on a clean clone with an empty HOME. A run's seconds are read from its
+run folder, from the first file written to the last, so they include the slowing from
+the runs beside it. The five costliest benches of each run are listed, with short,
+which is now the second costliest because it keeps its fine step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before, s
+     - After, s
+   * - ldo
+     - 2841
+     - 1632
+   * - review
+     - 2292
+     - 1623
+   * - core, ls_cross, the tests and our rule count
+     - 140 in all
+     - 111, 11 and 14 beside ldo and review, rule count a row of core_rules
+   * - .ci/run after the package install
+     - 5273
+     - 1640
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before, runs of about
+     - After, runs of on average
+   * - dc
+     - 38 of 190 s
+     - 40 of 51.5 s
+   * - sink_leak
+     - 60 of 114 s
+     - 60 of 30.7 s
+   * - stab_hi
+     - 40 of 84 s
+     - 40 of 31.7 s
+   * - tran_lo
+     - 10 of 260 s
+     - 10 of 33.3 s
+   * - stab_lo
+     - 30 of 65 s
+     - 30 of 36.1 s
+   * - short
+     - not recorded
+     - 5 of 405 s
+
+**A microsecond step through the supply ramp stopped the run.** With the 1 us limit from
+time zero, 7 of 20 runs of func, iq and tran_lo at the five corners stopped between 3 and
+15 us with a time step too small at ibias or in a shifter latch (``signoff sim`` on the
+circuit of commit 718dadb, extracted core). With ``set ngdebug`` the Newton solution
+turned NaN at ibias, and it stayed NaN however far ngspice cut the step. A 0.5 us limit
+still stopped 7 of 45 runs of func, iq, tran_lo, tran_hi, dc and range. KLU in place of
+Sparse passed the one case it was tried on first, but stopped 12 of 50 runs, and that
+batch (with psr as well) took 14.5 minutes against 3.5 for the 0.5 us batch. Which model
+gives the NaN was not found. What avoids it is a short step through the ramp, as the old
+20 ns limit gave: a pulse source with a corner every 50 ns up to the end of the ramp
+keeps the step under about 20 ns there. Corners every 100 ns (steps up to about 40 ns)
+were not enough, since one Tian power-up then stopped at 11 us with limits of 1 us and
+100 ns and ran only at 20 ns. The sequence bench keeps its 20 us ramp, because its
+vcore-absent window starts at 20 us, and paces to its end and through its three vcore
+edges, since with the 1 us limit alone it stopped at 102 us, as vcore rose, at four of
+the five corners. The Tian probe tries four step limits in turn (1, 0.1, 0.01 and
+0.001 % of its length), because a failed try ends within the ramp and costs little. In
+the CI run above every power-up passed at the first.
+
+**The current limit rings into a short at ff_hot.** With a step limit of 100 ns or more,
+``short`` settled at ff_hot to a steady 97.54 mA, against 85.15 mA before. With 20 ns and
+10 ns it rings at about 500 kHz between about 30 and 147 mA, and the mean over its
+window is 85.15 and 85.69 mA (plain ngspice runs of the ff_hot deck, with and without
+the ramp pacing). The finer runs agree, so the ringing is real and the coarse step damps
+it away. ``short`` keeps its 20 ns step limit and its 20 us ramp, and its figures are
+those of before. The row holds the mean within 60 to 200 mA and is met either way. Why
+the current-limit loop rings in a hard short was not probed, and no row judges the
+ringing yet. The two ringing corners take 400 to 600 s each, the longest runs of CI.
+
+**An average reads past its window.** ``.meas avg`` integrates up to the first time point
+after its ``to`` time, so with a long step a 100 ns window grows. The detector bench
+reads x over 0.4 to 0.5 us after the vsense step, while x still rises, and with the 1 us
+limit its figure at ff_hot fell from 573.1 to 565.4 mV. Flat corners in the vsense source
+at the ends of both windows put time points there. The windows of the other benches are
+10 to 100 us long and lie where vout has settled.
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure of the ldo and review configurations was compared between the CI run of
+commit 718dadb and the CI run of commit 3573c07, value by value at every corner, point
+and mismatch sample, by ``tclsh scripts/compare_values.tcl``. The bound column marks a
+change beyond 0.3 mV on a row in mV, 0.2 mV on a row in V, 1 degree or 0.5 dB. Every
+phase margin is unchanged to the printed digit, because the AC runs solve their own
+operating point from the power-up's nodesets.
+
+.. include:: ci_figures_ldo.rst
+
+.. include:: ci_figures_review.rst
+
+Only ``detector_sign`` passes its bound, and it is no step row. Plain ngspice runs of the
+detector deck at a 2 ns step limit give 258.5 mV at ss_hot, where the figure moved from
+256.1 to 260.3 mV, and 575.8 mV at ff_hot, where it moved from 573.1 to 572.2 mV. Both
+runs are within 4 mV of the finer one, about 1.5 %, the old one low at ss_hot and the new
+one at ff_hot, and the row's mark is 100 mV. The largest change on a step row is 0.20 mV
+(``overshoot_hi`` at ff_hot, 50 mOhm), and on a static row 0.056 mV. The slope rows move
+by up to 4 % of their value (``settled_dc`` 1.78 to 1.86 mV per 100 us at ff_hot, 3.0 V),
+since each window now reads up to one 1 us step past its end. Those that were met stay
+under 0.1 (at most 0.061, ``settled_iq`` at tt), and those that were missed stay listed.

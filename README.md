@@ -183,13 +183,18 @@ make test        # the measurement tests, as CI runs them
 ```
 
 `bash .ci/run` installs the packages, runs `make test`, draws the core (`make core`),
-counts our own rule checks on it (`make rules`), runs `signoff run` on every
-configuration in signoff/ and prints signoff/pending. On a clean clone of commit f0a9e9b
-with an empty HOME, on 8 cores, it took 4445 s after the package install, well over the
-1800 s aim: the spec check of ldo took 2224 s and that of review 2109 s, both on the
-extracted core; the CI of commit 3d473ac, on the schematic, took 2736 s in all. It ended
-with SIGNOFF PASS for core and ls_cross, SIGNOFF OPEN for ldo and review (every failed
-row on the pending list), and our own rule count at 0.
+runs `signoff run` on every configuration in signoff/ (ldo and review side by side, the
+short ones beside them) and prints signoff/pending. On a clean clone of commit 3573c07
+with an empty HOME, on 8 cores, it took 1640 s after the package install, within the
+1800 s aim but with less than the 8 minutes that the model, logic and flow benches will
+need: ldo took 1632 s and review 1623 s. The CI of commit 718dadb took 5273 s on a
+shared machine. It ended with SIGNOFF PASS for core, core_rules (our own LU.b and
+wide-metal spacing count on the drawn core, 0) and ls_cross, and SIGNOFF OPEN for ldo
+and review, with every failed row on the pending list. Against the run of 718dadb, every
+step figure moved by at most 0.20 mV, every static one by at most 0.056 mV, no phase
+margin moved, the supply rejection moved by 0.06 dB and the detector's rise by up to
+4.2 mV, which both runs read within 1.5 % of a finer run (design notes, CI time). The
+transient decks now stretch their step to 1 us once the supplies are up.
 
 The other targets run outside CI:
 
