@@ -492,7 +492,7 @@ proc start_nodesets {folder text mode value} {
     # The power-up can stop on a time step too small while the supplies ramp, on a NaN at
     # the bias node or in a shifter latch, and no step limit avoids it every time. Each
     # retry takes a ten times smaller limit, and so another path through the ramp. The
-    # failures come in the first 20 us, so a failed try costs little.
+    # failures come within the ramp, so a failed try costs little.
     if {$kind eq "ramp"} {
         set analyses [list "dc $source 0 $value [expr {$value / 1000.0}]"]
     } else {
