@@ -1,26 +1,36 @@
-Power-up and regulation at 5 mA, high range
+Power-up and regulation at 5 mA, high range, with the range controller in the loop
 
 .include ../cells/ldo_top.spice
 .include board.spice
 .include ramp.inc
+.include ctrl.inc
 
-* supplies and bias ramp from 0 in 5 us, enable at 30 us
+* supplies and bias ramp from 0 in 5 us, reset released at 10 us, en_req at 30 us
+* The clock runs from 25 us until 5 us after the load has come on, since every clock
+* period costs the simulator about 25 time points of the whole circuit. The controller's
+* outputs are static outside that burst.
+vclock clock_drive 0 pulse(0 {vcore} 25.05u 2n 2n 48n 100n 1100)
+vreset reset_drive 0 pwl(0 0 10u 0 10.002u {vcore})
 vsupply vdd 0 pwl(0 0 5u {vdd})
 vcore_supply vcore 0 pwl(0 0 5u {vcore})
 ibias_source vdd ibias pwl(0 0 5u 1u)
 vref_source vref_ideal 0 0.6
 rref vref_ideal vref 10k
-ven en_drive 0 pwl(0 0 30u 0 30.001u {vcore})
-ren en_drive en 1k
-vhi1 hi1_drive 0 {vcore}
-rhi1 hi1_drive hi1 1k
-vhi0 hi0_drive 0 {vcore}
-rhi0 hi0_drive hi0 1k
+ven_req en_req_drive 0 pwl(0 0 30u 0 30.002u {vcore})
+vrange_req range_req_drive 0 {vcore}
 
 xdut vdd 0 vcore vout vout vref ibias en hi1 hi0 ldo_top
 xcap vout 0 mlcc esr=0.01
-iload vout 0 pwl(0 0 30u 0 31u 5m)
+
+* The 5 mA load ramps up in 1 us from the first clock edge at which range_done is high.
+aload_gate range_done_d clk_d null null load_on_d null load_flop
+.model load_flop d_dff(clk_delay=0.25n set_delay=0.25n reset_delay=0.25n)
+aload_level [load_on_d] [load_on] load_ramp
+.model load_ramp dac_bridge(out_low=0 out_high=1 t_rise=1u t_fall=1u)
+gload vout 0 load_on 0 5m
 
 .tran 20n 400u 0 1u
 .meas tran vout_v avg v(vout) from=380u to=400u
+.meas tran load_on_time when v(load_on)=0.01 rise=1
+.meas tran load_on_us param='load_on_time*1e6'
 .end
