@@ -26,7 +26,13 @@ xcap vout 0 mlcc esr=0.01
 iload vout 0 pwl(0 0 30u 0 31u 50u {t_mid} 50u {t_mid+1u} 5m {t_full} 5m {t_full+1u} 50m
 + {t_back} 50m {t_back+1u} 5m {t_light} 5m {t_light+1u} 50u)
 
-.tran 20n {t_end} 0 1u
+* Each window's ends are time points, so the step can stretch to 5 us where the output
+* has settled. An average reads on to the first point past its window.
+vmark mark 0 pwl(0 0 {t_mid-20u} 0 {t_mid-10u} 0 {t_full-20u} 0 {t_full-10u} 0
++ {t_back-20u} 0 {t_back-10u} 0 {t_light-20u} 0 {t_light-10u} 0 {t_end-20u} 0 {t_end-10u} 0)
+rmark mark 0 1meg
+
+.tran 20n {t_end} 0 5u
 
 * high range, 50 uA
 .meas tran early_1 avg v(vout) from={t_mid-20u} to={t_mid-10u}

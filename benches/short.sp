@@ -19,7 +19,7 @@ xdut vdd 0 vcore vout vout vref ibias en hi1 hi0 ldo_top
 rshort vout short 0.1
 vshort short 0 0
 
-.tran 20n 200u
-.meas tran short_a avg i(vshort) from=180u to=200u
+.tran 20n 100u
+.meas tran short_a avg i(vshort) from=80u to=100u
 .meas tran short_ma param='short_a*1000'
 .end
