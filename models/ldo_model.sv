@@ -1,0 +1,195 @@
+`timescale 1ns/1ps
+
+// Timed real-number model of the Caspike regulator, stepped every 1 ns. The amplifier
+// output x is a one-pole amplifier on the error at vout plus a fast path on the slope of
+// vout: Cc as a flat gain that saturates, and the detector, whose gate follows the slope
+// through two poles and whose sink pulls x down exponentially in that swing. The pass gate
+// follows x through the buffer, the pass current is an EKV curve of the gate (so its gm
+// follows the load), and what is left over charges 1 uF through its ESR and ESL. The
+// defaults are the model bench's fit at tt.
+module ldo_model #(
+    // pass device, EKV fit of the gate to the current
+    parameter real is_pass = 0.000303,   // A
+    parameter real vt_pass = 0.5725,     // V
+    parameter real slope_pass = 0.07139, // V, 2 n Ut
+    parameter real v_buffer = 0.6185,    // V, gate above x
+    parameter real x_center = 2.021,     // V, x at zero error
+    parameter real tau_buffer = 1e-08,   // s
+
+    // voltage loop, each range at light load (50 uA) and at full load, log-interpolated
+    parameter real ax_hi_light = 1635,
+    parameter real ax_hi_full = 1159,
+    parameter real fx_hi_light = 149.6,  // Hz
+    parameter real fx_hi_full = 2512,
+    parameter real ax_lo_light = 890.7,
+    parameter real ax_lo_full = 4244,
+    parameter real fx_lo_light = 223.9,
+    parameter real fx_lo_full = 298.5,
+    parameter real full_hi = 50e-3,      // A
+    parameter real full_lo = 5e-3,
+    parameter real kcc_hi_light = 24.24, // V/V, x per vout through Cc
+    parameter real kcc_hi_full = 20.31,
+    parameter real kcc_lo_light = 24.24,
+    parameter real kcc_lo_full = 20.31,
+    parameter real slew_cc = 6.553e+04,  // V/s, most that the Cc path moves x
+
+    // detector path
+    parameter real rt_det = 2.804e-06,   // V per V/s, gate swing per slope of vout
+    parameter real tau_det = 4.351e-08,  // s, each of two poles
+    parameter real s0_det = 5.143e+05,   // V/s, pull on x per e-fold of the sink current
+    parameter real vs_det = 0.06413,     // V, gate swing per e-fold
+    parameter real tau_pull = 8e-08,     // s, from the sink's gate to x
+    parameter real slew_det = 5.484e+06, // V/s
+    parameter real x_floor = 0.25,       // V
+    parameter real slew_boost = 0.3e6,   // V/s at x beyond 30 mV of error, not fitted
+
+    // range change and quiescent current
+    parameter real kick_range = 0.18,    // V at x, set to the range change of 4.3 mV at tt
+    parameter real iq_hi = 4.388e-05,    // A
+    parameter real iq_lo = 3.167e-05,
+
+    // soft-start, output network
+    parameter real ramp_rate = 9.0e3,    // V/s at vref
+    parameter real c_out = 1e-6,
+    parameter real esr = 5e-3,
+    parameter real esl = 0.5e-9,
+    parameter real r_divider = 600e3,
+    parameter real r_pull = 1e3          // Ohm, pull-down while disabled
+) (
+    input  real        vdd,     // V
+    input  real        vref,    // V, 0.6 nominal
+    input  real        iload,   // A, drawn from vout
+    input  logic       en,
+    input  logic [1:0] hi,      // 00 low range, 11 high range
+    output real        vout     // V
+);
+
+    localparam real dt = 1e-9;
+    localparam real two_pi = 6.283185307179586;
+
+    real x = 0.0;
+    real gate = 0.0;
+    real v_input = 0.0;
+    real v_det = 0.0;
+    real pull = 0.0;
+    real v_cap = 0.0;
+    real i_cap = 0.0;
+    real i_pass = 0.0;
+    real v_ramp = 0.0;
+    real iq = 0.0;
+    real vs_last = 0.0;
+    logic range_high = 1'b1;
+
+    initial vout = 0.0;
+
+    function automatic real tanh(input real value);
+        real clipped;
+        clipped = value > 20.0 ? 20.0 : (value < -20.0 ? -20.0 : value);
+        return 1.0 - 2.0 / ($exp(2.0 * clipped) + 1.0);
+    endfunction
+
+    function automatic real ekv(input real vsg);
+        real u;
+        u = (vsg - vt_pass) / slope_pass;
+        if (u > 40.0)
+            return is_pass * u * u;
+        return is_pass * $ln(1.0 + $exp(u)) ** 2;
+    endfunction
+
+    // share of the way from light (50 uA) to full load, in log of the pass current
+    function automatic real load_share(input real load, input real full_load);
+        real share;
+        share = $ln((load > 50e-6 ? load : 50e-6) / 50e-6) / $ln(full_load / 50e-6);
+        return share > 1.0 ? 1.0 : share;
+    endfunction
+
+    // range report
+    always @(hi) begin
+        if (hi == 2'b11 || hi == 2'b00) begin
+            // the range legs switching kick x, up on the way to the high range
+            if ((hi == 2'b11) != range_high && en)
+                x = x + (hi == 2'b11 ? kick_range : -kick_range);
+            range_high = (hi == 2'b11);
+        end
+        iq = en ? (range_high ? iq_hi : iq_lo) : 0.0;
+        if (range_high)
+            $display("%t ldo_model: high range, quiescent current %0.1f uA", $realtime, iq * 1e6);
+        else
+            $display("%t ldo_model: low range, quiescent current %0.1f uA", $realtime, iq * 1e6);
+    end
+
+    always @(en) iq = en ? (range_high ? iq_hi : iq_lo) : 0.0;
+
+    always #1 begin
+        real target, error, slope, share, ax, fx, kcc, pull_target, i_prev, vsg;
+
+        // soft-start, vref is reached about 65 us after enable
+        if (en)
+            v_ramp = (v_ramp + ramp_rate * dt < vref) ? v_ramp + ramp_rate * dt : vref;
+        else
+            v_ramp = 0.0;
+        target = 2.0 * v_ramp;
+
+        error = vout - target;
+        slope = (vout - vs_last) / dt;
+        vs_last = vout;
+
+        if (range_high) begin
+            share = load_share(i_pass, full_hi);
+            ax = ax_hi_light * (ax_hi_full / ax_hi_light) ** share;
+            fx = fx_hi_light * (fx_hi_full / fx_hi_light) ** share;
+            kcc = kcc_hi_light + (kcc_hi_full - kcc_hi_light) * share;
+        end else begin
+            share = load_share(i_pass, full_lo);
+            ax = ax_lo_light * (ax_lo_full / ax_lo_light) ** share;
+            fx = fx_lo_light * (fx_lo_full / fx_lo_light) ** share;
+            kcc = kcc_lo_light + (kcc_lo_full - kcc_lo_light) * share;
+        end
+
+        // detector gate and its sink's pull on x, blanked while disabled
+        if (en) begin
+            v_input = v_input + dt / tau_det * (-rt_det * slope - v_input);
+            v_det = v_det + dt / tau_det * (v_input - v_det);
+            pull_target = s0_det * ($exp(v_det / vs_det) - 1.0);
+            if (pull_target > slew_det)
+                pull_target = slew_det;
+            pull = pull + dt / tau_pull * (pull_target - pull);
+        end else begin
+            v_input = 0.0;
+            v_det = 0.0;
+            pull = 0.0;
+        end
+
+        // amplifier output
+        if (en) begin
+            x = x + dt * (two_pi * fx * (ax * error + x_center - x)
+                          + slew_cc * tanh(kcc * slope / slew_cc) - pull);
+
+            // slew boost, 15 mV at fb, so start-up is not paced by the small tail
+            if (error > 0.03)
+                x = x + dt * slew_boost;
+            else if (error < -0.03)
+                x = x - dt * slew_boost;
+            if (x > vdd - v_buffer)
+                x = vdd - v_buffer;
+            if (x < x_floor)
+                x = x_floor;
+        end else begin
+            x = vdd - v_buffer;
+        end
+        gate = gate + dt / tau_buffer * (x + v_buffer - gate);
+        if (!en)
+            gate = vdd;
+
+        // pass device and output network
+        vsg = vdd - gate;
+        i_pass = (en && vsg > 0.0) ? ekv(vsg) : 0.0;
+        i_prev = i_cap;
+        i_cap = i_pass - iload - v_cap / r_divider - (en ? 0.0 : v_cap / r_pull);
+        v_cap = v_cap + dt * i_cap / c_out;
+        if (v_cap < 0.0)
+            v_cap = 0.0;
+        vout = v_cap + esr * i_cap + esl * (i_cap - i_prev) / dt;
+    end
+
+endmodule
