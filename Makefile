@@ -6,7 +6,7 @@ PYTHON_EXE ?= $(error PYTHON_EXE must name a Python with the klayout module)
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: test core rules signoff func plots crossings mc200 op budget clean
+.PHONY: test core ctrl rules signoff func datasheet logic flow crossings mc200 op budget model-train model-range clean
 
 # measurement scripts against signals with known answers
 test:
@@ -15,11 +15,21 @@ test:
 	tclsh tests/test_op.tcl
 	tclsh tests/test_budget.tcl
 	tclsh tests/test_compare.tcl
+	tclsh tests/test_soa.tcl
+	tclsh tests/test_datasheet.tcl
+	tclsh tests/test_model.tcl
+	tclsh tests/test_logic.tcl
+	tclsh tests/test_flow.tcl
 	$(PYTHON_EXE) tests/test_rules.py
 
 # the drawn core and its picture
 core:
 	$(PYTHON_EXE) layout/core.py build/core/ldo_core.gds
+
+# ldo_ctrl as the function benches run it through d_cosim
+ctrl:
+	mkdir -p build/ctrl
+	iverilog -g2012 -o build/ctrl/ldo_ctrl.vvp benches/ctrl_cosim.sv rtl/ldo_ctrl.sv
 
 # our own count of the tie-distance and wide-metal spacing rules on the drawn core, which
 # fails unless it is zero
@@ -29,25 +39,31 @@ rules:
 	@grep -qx "rule_violations = 0" build/core/rules.txt
 
 # every configuration, whole
-signoff: core
+signoff: core ctrl
 	@for config in $(RUNS); do signoff run $$config || exit 1; done
 
-# whole-circuit power-up and load step at tt, with its plot
-func: core
+# whole-circuit power-up with the controller and the high range load step at tt
+func: core ctrl
 	signoff sim signoff/ldo.toml func --corner tt
 	signoff sim signoff/ldo.toml tran_hi --corner tt
-	tclsh scripts/plots.tcl step
 
-# Bode plots in both ranges, the tt load step and the drawn core, written to doc/plots
-plots: core
-	tclsh scripts/plots.tcl all
-	$(PYTHON_EXE) layout/png.py build/core/ldo_core.gds doc/plots/core_layout.png
+# the datasheet's curves, drawn by gnuplot into doc/plots from runs in build/datasheet, outside CI
+datasheet: core ctrl
+	tclsh scripts/datasheet.tcl
+
+# range controller testbench in Icarus, and its flow with the routed layout's picture
+logic:
+	signoff sim signoff/ldo.toml logic --corner tt
+
+flow:
+	signoff sim signoff/ldo.toml flow --corner tt
+	$(PYTHON_EXE) layout/png.py build/flow/ldo_ctrl/results/ihp-sg13g2/ldo_ctrl/base/6_final.gds doc/plots/ctrl_layout.png
 
 # parallel runs for the sweeps outside CI, one ngspice thread each
 JOBS ?= 2
 
 # each block's shortest bench at the crossings beyond the five corners, outside CI
-crossings: core
+crossings: core ctrl
 	signoff sim signoff/sweeps/crossings.toml func detector short ls_cross -j $(JOBS) --out build/sweeps/crossings
 
 # static output over 200 mismatch samples at tt, outside CI
@@ -62,6 +78,19 @@ op:
 # output sigma of each device group from its gate offset at tt, table in doc/mismatch_budget.rst
 budget:
 	tclsh scripts/budget.tcl
+
+# long runs on the real-number model with its typical parameters, in Icarus, outside CI
+MODEL_RUNS := build/model
+
+model-train:
+	mkdir -p $(MODEL_RUNS)
+	iverilog -g2012 -o $(MODEL_RUNS)/train models/train_tb.sv models/ldo_model.sv
+	vvp -n $(MODEL_RUNS)/train
+
+model-range:
+	mkdir -p $(MODEL_RUNS)
+	iverilog -g2012 -o $(MODEL_RUNS)/range models/range_tb.sv models/ldo_model.sv
+	vvp -n $(MODEL_RUNS)/range
 
 clean:
 	rm -rf build

@@ -1,18 +1,15 @@
 #!/usr/bin/env tclsh
-# Tests of the step and tone measurements and of the safe operating area count
+# Tests of the step and tone measurements
 
 package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set script [file join $root benches soa_count.tcl]
 set cases [file join $root tests cases measures]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measures_test_[pid]]
 file delete -force $scratch
 file mkdir $scratch
 set runs 0
-
-source $script
 
 # ngspice settings
 
@@ -33,17 +30,7 @@ set plain_init [file join $scratch plain_init]
 file mkdir $plain_init
 write_file [file join $plain_init .spiceinit] "set num_threads=1\n"
 
-set kit_init [file join $scratch kit_init]
-file mkdir $kit_init
-set osdi [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}] \
-    ihp-sg13g2 libs.tech ngspice osdi]
-set lines [list "set num_threads=1" "set ng_nomodcheck"]
-foreach library {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
-    lappend lines "osdi [file join $osdi $library]"
-}
-write_file [file join $kit_init .spiceinit] "[join $lines \n]\n"
-
-# running ngspice and the script
+# running ngspice
 
 proc with_environment {environment body} {
     set saved [dict create]
@@ -105,18 +92,6 @@ proc run_ngspice {deck {init {}}} {
     dict create code [exit_code $status $options] log $log text $text figures [figures $text]
 }
 
-proc run_count {arguments {environment {}}} {
-    set folder [file join $::scratch run[incr ::runs]]
-    file mkdir $folder
-    set errors [file join $folder stderr.txt]
-    set status [with_environment $environment {
-        catch {exec [info nameofexecutable] $::script {*}$arguments 2> $errors} output options
-    }]
-    regsub {\n?child process exited abnormally$} $output "" output
-    set lines [lsearch -all -inline -not [split $output \n] ""]
-    dict create code [exit_code $status $options] output $output lines $lines \
-        errors [string trim [read_file $errors]] figures [figures $output] folder $folder
-}
 
 proc within {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -264,119 +239,6 @@ test tone-no-vout {a deck without vout gives no psr figure and an ngspice error}
     list [dict exists [dict get $run figures] psr_db] \
         [regexp -line {^Error: no such vector v\(vout\)} [dict get $run text]]
 } -result {0 1}
-
-# warning lines
-
-test parse-warning {a well-formed warning gives the instance path, quantity and value} -body {
-    parse_warning "OSDI(debug) n.xdut.xpass.xmpass.nsg13_hv_pmos: PSP103VA: Vgs=-3.95 has exceeded Vgs_max=3"
-} -result {xdut.xpass.xmpass Vgs -3.95}
-
-test parse-warning-garbled {warnings that cannot be read give nothing} -body {
-    set results {}
-    foreach line {
-        "OSDI(debug) n.xm.nsg13_hv_nmos: PSP103VA: Vds=3.5x has exceeded Vds_max=3"
-        "OSDI(debug) n.xm.nsg13_hv_nmos: PSP103VA: Vds=3.5 has exceeded Vgs_max=3"
-        "OSDI(debug) n.xm.nsg13_hv_nmos: PSP103VA: Vxy=3.5 has exceeded Vxy_max=3"
-        "OSDI(debug) n.xm.nsg13_hv_nmos: PSP103VA: Vds=nan has exceeded Vds_max=3"
-        "vout 1.2OSDI(debug) n.xm.nsg13_hv_nmos: PSP103VA: Vds=3.5 has exceeded Vds_max=3"
-        "OSDI(debug) n.xm.nsg13_hv_nmos: PSP103VA: Vds=3.5 has exceeded"
-    } {
-        lappend results [llength [parse_warning $line]]
-    }
-    return $results
-} -result {0 0 0 0 0 0}
-
-# counting logs
-
-set known_list [join {
-    "xdut.xcore.xm7 Vds=3.3 Vgb=3.6"
-    "xdut.xls.xm3 Vgd=3.38 Vdb=4.2"
-    "xdut.xpass.xmpass Vds=3.5 Vgs=-3.95"
-} \n]
-
-proc count_check {log} {
-    set list [file join $::scratch list[incr ::runs].txt]
-    set run [run_count [list $log $list]]
-    list [dict get $run code] [dict get $run lines] [string trim [read_file $list]]
-}
-
-test count-known {three devices, two past 3.3 V, while exactly 3.3 V or a Vgb or Vdb past it does not count} -body {
-    count_check [file join $cases soa_known.log]
-} -result [list 0 {{soa_devices = 3} {soa_over_3v3 = 2} {soa_worst_v = 3.95}} $known_list]
-
-test count-reversed {the same warnings in the opposite order give the same answers} -body {
-    set lines [split [string trimright [read_file [file join $cases soa_known.log]] \n] \n]
-    set reversed [file join $scratch reversed.log]
-    write_file $reversed "[join [lreverse $lines] \n]\n"
-    count_check $reversed
-} -result [list 0 {{soa_devices = 3} {soa_over_3v3 = 2} {soa_worst_v = 3.95}} $known_list]
-
-test count-clean {a finished run without warnings gives zeros and an empty list} -body {
-    count_check [file join $cases soa_clean.log]
-} -result {0 {{soa_devices = 0} {soa_over_3v3 = 0} {soa_worst_v = 0}} {}}
-
-test count-signoff {without arguments the log and list are in SIGNOFF_DIR} -body {
-    set folder [file join $scratch signoff]
-    file mkdir $folder
-    file copy -force [file join $cases soa_known.log] [file join $folder run.log]
-    set run [run_count {} [list SIGNOFF_DIR $folder]]
-    list [dict get $run code] [dict get $run lines] \
-        [string trim [read_file [file join $folder soa_list.txt]]]
-} -result [list 0 {{soa_devices = 3} {soa_over_3v3 = 2} {soa_worst_v = 3.95}} $known_list]
-
-test count-no-list {without LIST only the figures are printed} -body {
-    set run [run_count [list [file join $cases soa_known.log]]]
-    set written [lmap path [glob -nocomplain -directory [dict get $run folder] *] {file tail $path}]
-    list [dict get $run code] [dict get $run lines] $written
-} -result {0 {{soa_devices = 3} {soa_over_3v3 = 2} {soa_worst_v = 3.95}} stderr.txt}
-
-# logs that must fail
-
-proc failure {arguments {environment {}}} {
-    set run [run_count $arguments $environment]
-    list [expr {[dict get $run code] > 0}] [llength [dict get $run lines]] [dict get $run errors]
-}
-
-test count-garbled {a warning line cut short} -body {
-    failure [list [file join $cases soa_garbled.log]]
-} -match glob -result {1 0 {*soa_garbled.log line 25: cannot parse*Vgs_m'}}
-
-test count-missing {a log that does not exist} -body {
-    failure [list [file join $cases nosuch.log]]
-} -match glob -result {1 0 {*cannot read*nosuch.log}}
-
-test count-unreadable {a folder in place of the log} -body {
-    failure [list $cases]
-} -match glob -result {1 0 {*cannot read*measures}}
-
-test count-not-run {a log of a deck that never reached an analysis} -body {
-    failure [list [file join $cases soa_not_run.log]]
-} -match glob -result {1 0 {*soa_not_run.log shows no simulation*}}
-
-test count-no-signoff-dir {no arguments and no SIGNOFF_DIR} -body {
-    failure {} [list SIGNOFF_DIR ""]
-} -match glob -result {1 0 {*usage*}}
-
-test count-extra-argument {three arguments} -body {
-    failure [list [file join $cases soa_known.log] list.txt extra]
-} -match glob -result {1 0 {*usage*}}
-
-# a real run with the kit's models
-
-test kit-stress {an hv nmos with 3.5 V from drain to source counts as one device past 3.3 V} -body {
-    set simulation [run_ngspice soa_nmos.sp $kit_init]
-    set list [file join $scratch kit_list.txt]
-    set run [run_count [list [dict get $simulation log] $list]]
-    list [dict get $simulation code] [within [figure $simulation drain_v] 3.5 1e-9] \
-        [dict get $run code] [dict get $run lines] [regexp {^xdut\.xm Vds=3\.5 } [read_file $list]]
-} -result {0 1 0 {{soa_devices = 1} {soa_over_3v3 = 1} {soa_worst_v = 3.5}} 1}
-
-test kit-safe {the same nmos at 1.2 V gives no warnings} -body {
-    set simulation [run_ngspice soa_nmos_safe.sp $kit_init]
-    set run [run_count [list [dict get $simulation log]]]
-    list [dict get $simulation code] [within [figure $simulation drain_v] 1.2 1e-9] \
-        [dict get $run code] [dict get $run lines]
-} -result {0 1 0 {{soa_devices = 0} {soa_over_3v3 = 0} {soa_worst_v = 0}}}
 
 # summary, a skipped test counts as failed
 
