@@ -16,6 +16,7 @@ test:
 	tclsh tests/test_budget.tcl
 	tclsh tests/test_compare.tcl
 	tclsh tests/test_soa.tcl
+	tclsh tests/test_soa_table.tcl
 	tclsh tests/test_datasheet.tcl
 	tclsh tests/test_model.tcl
 	tclsh tests/test_logic.tcl

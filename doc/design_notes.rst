@@ -1070,8 +1070,10 @@ the CI run above every power-up passed at the first.
 10 ns it rings at about 500 kHz between about 30 and 147 mA, and the mean over its
 window is 85.15 and 85.69 mA (plain ngspice runs of the ff_hot deck, with and without
 the ramp pacing). The finer runs agree, so the ringing is real and the coarse step damps
-it away. ``short`` keeps its 20 ns step limit and its 20 us ramp, and its figures are
-those of before. The row holds the mean within 60 to 200 mA and is met either way. Why
+it away. ``short`` keeps its 20 ns step limit and its 20 us ramp. Its window was later moved from
+180 to 200 us to 80 to 100 us and the run cut to 100 us, which halves its cost: at tt it
+reads 97.07 mA either way, and at ff_hot 85.51 mA against 85.15 mA (``signoff sim`` of
+both corners with the short.sp of commit 73ff20c). The row holds the mean within 60 to 200 mA and is met either way. Why
 the current-limit loop rings in a hard short was not probed, and no row judges the
 ringing yet. The two ringing corners take 400 to 600 s each, the longest runs of CI.
 
@@ -1105,3 +1107,178 @@ one at ff_hot, and the row's mark is 100 mV. The largest change on a step row is
 by up to 4 % of their value (``settled_dc`` 1.78 to 1.86 mV per 100 us at ff_hot, 3.0 V),
 since each window now reads up to one 1 us step past its end. Those that were met stay
 under 0.1 (at most 0.061, ``settled_iq`` at tt), and those that were missed stay listed.
+
+Range controller
+----------------
+
+ldo_ctrl is a small state machine (127 cells, 29 of them flops, after synthesis in the
+flow). Its testbench in Icarus (benches/logic_tb.sv) runs it around the real-number
+model and checks every leg's order and spacing, en before any leg, the high range held
+until ready, range_done low through every change and falling in the cycle a change down
+starts, the synchroniser latency (no output may move at the first two clock edges after
+an input changes), a load that steps to 50 mA only at a clock edge with range_done high,
+and the model's output inside 1.176 to 1.224 V once settled and within 30 mV through
+each range change under 5 mA. It prints 0 failures and 0 unknown outputs after reset.
+The planted fault (the legs in the wrong order) gives 30 failures. Nine other slips
+tried on a scratch copy were each caught as well: one flop less in either synchroniser,
+a gap one cycle short, range_done falling late or rising early, ready two cycles early,
+no high range at start-up, ready without reset and hi[0] right after en.
+
+The flow (scripts/flow.tcl, the kit's stock OpenROAD flow on one core, slow and fast
+libraries with a 5 % derate and a 100 ns clock) takes about 125 s. Setup slack is 79.1 ns
+at the slow corner, set by the 20 % input and output budgets of the constraints, hold
+slack 0.12 ns at the fast corner, and detailed routing leaves no violation. The slack of
+each corner is reported on its own by a hook after the final report, and must agree
+within 1 ps with the flow's own worst slack.
+
+**The controller ran at twice the clock in ngspice.** In the first co-simulation the
+controller set hi[0] 0.6 us after en instead of 1.1 us, and ready came 51.5 us after en
+instead of 100 us. The adc_bridge had two thresholds (0.3 and 0.7 of vcore), so each
+clock edge passed through the unknown state, and Icarus counts both 0 to x and x to 1 as
+rising edges. The bridge now has one threshold at half of vcore.
+
+**Each clock period costs about 25 time points of the whole circuit.** ngspice cuts its
+step to a tenth at every breakpoint and doubles it back from there, and a clock with
+2 ns edges has four breakpoints a period. A deck with the controller alone took 38,007
+time points for 1500 periods. With the clock running through the whole of func, 40 us of
+it took 186 s against 7.7 s without the clock (plain ngspice at tt, extracted core), so
+a 400 us run would have taken about half an hour. The clock therefore runs in bursts that
+cover every change of the controller's outputs: from 25 us to 135 us in func, and in
+range also from 299 to 305 us and 399 to 405 us. The controller's outputs are static
+outside the bursts, and no node of the regulator sees the clock. func now takes 249 s
+and range 282 s at tt (``signoff sim`` with six other runs on the machine), against 28 s
+for the old func. At tt the load comes on at 130.46 us, the first clock edge with
+range_done high, and range gives 4.23 mV against 4.3 mV with the old hand-made pin
+edges.
+
+Real-number model
+-----------------
+
+The model (models/ldo_model.sv) steps every 1 ns. The amplifier output x is a one-pole
+amplifier on the output error plus two fast paths on the output's slope: Cc as a flat
+gain that saturates, and the detector, whose gate follows the slope through two poles
+and whose sink pulls x down exponentially in that swing, behind a lag and up to a slew
+limit. The pass gate follows x through the buffer, and the pass current is an EKV curve
+of the gate, so its transconductance follows the load. Its fit (benches/model.tcl) takes
+the pass device's curve from the gate voltages of the settled runs at 50 uA, 0.5, 5 and
+50 mA, the amplifier's gain, corner and Cc gain in each range from the 10 Hz gain,
+crossover and phase margin of a Tian run at 50 uA and at full load, and the detector's
+path from a 400 ns ramp on vsense at the load step's slope (49.5 mV/us), with the loop
+opened by a sample-and-hold just before it. The range change's kick on x, a slew boost
+of 0.3 V/us beyond 30 mV of error, the pull-down while disabled and the soft-start are
+set by hand (the kick to the range change of 4.3 mV at tt, the soft-start to 99 % in
+67.6 us).
+
+Four fits were tried on the high range step of tran_hi (``signoff sim`` of the model
+bench, extracted core). The second and third refitted the finished runs without new
+simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit
+     - Worst error
+   * - crossover magnitude only, one pole on the detector's gate
+     - 19.6 and 23.9 % at ss_cold (two runs), 10.0 % at ff_hot, 4.9 % at tt; the model
+       rang after the dip
+   * - phase margin added to the loop fit
+     - 21.0 % at ss_cold, 16.0 % at tt
+   * - the Cc path made to saturate
+     - 23.9 % at ss_cold, 12.4 % at tt
+   * - two poles on the detector's gate
+     - 11.4 % at ff_hot, met at every corner
+
+With the last fit the model's undershoot is 16.63 mV against 15.86 mV on the transistors
+at tt (5 mOhm), 11.90 against 10.95 at ss_cold, 22.49 against 22.72 at ss_hot, 15.01
+against 14.07 at ff_cold and 30.29 against 33.32 at ff_hot, where the transistors' gate
+must travel furthest. The bench takes 175 to 192 s a corner: four Tian runs of 18 to 25 s,
+the detector run of 16 s, the fit, two model runs of 8 to 10 s and the two transistor
+steps, cut at 320 us, of about 19 s each.
+
+The planted circuit fault takes Cf's plate from vdd instead of vs. It first took Rf a
+hundred times too small, but layout/core.py cannot draw that resistor (no free column for
+its drop), so the slip is the plate. With it tran_hi gives 80.4 and 79.2 mV at ff_hot,
+so undershoot_hi catches it, and the model bench at ff_hot gives a model undershoot of
+78.9 mV against 30.3 mV, with 10.0 % of error against the faulty transistors.
+
+``make model-train`` runs 200 load steps of seeded random size and spacing in each range
+on the tt fit (seed 7) and ``make model-range`` 20 range changes under random loads up to
+5 mA (seed 11). Each was run twice or more with the same figures. On commit 657b996 the
+train's worst deviation from 1.2 V is 26.33 mV in the high range (step 113, a release
+from 47.3 to 0.07 mA, at 1428.9 us) and 5.09 mV in the low range (step 86, 0.16 to
+4.65 mA), and the range changes' worst is 4.05 mV (change 10, to the low range under
+3.15 mA). Both are model figures at tt, with the model's own limits: it knows no
+mismatch, and at light load it is only as good as its fit there.
+
+Devices beyond the voltage ratings
+----------------------------------
+
+The first SOA bench counted the kit's SWSOA warnings, which the models print at every
+Newton iteration, so iterates far from the solution counted too (5e13 V at tt), and its
+operating point stopped at ff_cold. benches/soa_count.tcl now finds each state from a
+settled transient (regulating at 50 mA, and 300 us after en falls), takes an operating
+point from that run's nodesets, checks that it did not fall back to a transient one, and
+reads every kit MOS device's terminal voltages from the converged node voltages and the
+netlist. It runs at all five corners in about 40 s each. With en dropped, the first
+version read the disabled state 300 us after the fall, where the detector's input node
+still sat at -0.46 V, pulled down through Cf as vout fell, and recovering at 0.18 mV/us.
+That put 3.76 V on two core devices and 3.36 V on the pass device's sense finger for a
+few hundred microseconds, beyond the rail itself. The converged states do not show this,
+and no row judges it yet.
+
+CI time with the controller and the model
+-----------------------------------------
+
+With the controller in func and range, the model bench, the logic testbench, the flow and
+two more planted faults, the CI run of commit 657b996 on a clean clone took 2409 s on
+8 cores, against 1640 s for commit 3573c07, with ldo on five runs at a time and review on
+four. Two changes won back part of the cost: dc now stretches its step to 5 us between
+time points put at the ends of its windows, 45 s a run against 51.5 s (its static
+figures moved by at most 6 uV at tt and ff_hot against the 1 us limit, the two slopes
+that miss their row by up to 7 %, and those under 0.1 stayed under it), and
+short stops at 100 us with its window at 80 to 100 us (CI time, above). The table gives
+the seconds of each bench in that run, summed over its runs and read from the run
+folders as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds in all
+   * - dc
+     - 40
+     - 1800
+   * - func (with ldo_ctrl)
+     - 5
+     - 1658
+   * - range (with ldo_ctrl)
+     - 5
+     - 1459
+   * - stab_hi
+     - 40
+     - 1402
+   * - stab_lo
+     - 30
+     - 1097
+   * - model
+     - 5
+     - 1057
+   * - sink_leak (review)
+     - 60
+     - 2033
+   * - short (review)
+     - 5
+     - 865
+   * - flow
+     - 1
+     - 117
+   * - logic
+     - 1
+     - 17
+
+ldo carries about 10,100 of the 16,500 run-seconds, so review finished after 1609 s and
+ldo ran on alone for another 13 minutes, ending with its three faults (292 s). .ci/run
+now gives ldo six runs at a time and review three. The clock's bursts are the largest
+new cost, and shortening them would mean a shorter start-up count than the product's.
+

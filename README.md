@@ -15,8 +15,10 @@ and the core (error amplifier, spike detector, buffer and their capacitors) is d
 short script, so the sign-off runs on its extracted netlist with the schematics of the
 other blocks. Beyond the first cut it has an output sink, a clamp on x, a current limit,
 a soft-start, blanking of the detector at enable, a bypassed bias node and a split load
-tracking. The real-number model, the range controller and its flow and the datasheet are
-not built yet (see Open items).
+tracking. A synthesised range controller (ldo_ctrl) sequences enable and the range pins,
+and a timed real-number SystemVerilog model, fitted at each corner from block runs,
+stands in for the regulator in chip-level simulation. The datasheet is
+doc/datasheet.rst.
 
 ## Block diagram
 
@@ -90,55 +92,60 @@ bias coming up cannot pull x to ground, and ibias is bypassed by a 2.4 pF cmim b
 
 ## Results
 
-Every figure below is from the extracted core: Magic's netlist of the drawn ldo_core
-(layout/core.py) with the schematics of ldo_pass (with its wiring estimate), ldo_fb,
-ldo_sink and ldo_ls, over the five corners of the specification (tt; ss at -40 and 125 C
-and 3.0 V; ff at -40 and 125 C and 3.6 V). They come from `bash .ci/run` on a clean clone
-of commit f0a9e9b with an empty HOME, and the commits after it change only documents and
-the reasons' wording in signoff/pending. signoff's own table calls these rows "on the
-schematic", because the four blocks around the core have no layout.
+Every transistor figure below is from the extracted core: Magic's netlist of the drawn
+ldo_core (layout/core.py) with the schematics of ldo_pass (with its wiring estimate),
+ldo_fb, ldo_sink and ldo_ls, over the five corners of the specification (tt; ss at -40
+and 125 C and 3.0 V; ff at -40 and 125 C and 3.6 V). They come from `bash .ci/run` on a
+clean clone of commit 657b996 with an empty HOME. signoff's own table calls these rows
+"on the schematic", because the four blocks around the core have no layout. The
+datasheet (doc/datasheet.rst) gives min, typ and max of every row from the same run.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| High range undershoot, 0.5 to 50 mA | 40 mV | 14.1 to 15.8 mV | 33.3 mV | ff_hot, 5 mOhm | met |
-| High range overshoot | 40 mV | 16.2 to 17.0 mV | 23.1 mV | ss_hot, 5 mOhm | met |
+| High range undershoot, 0.5 to 50 mA | 40 mV | 14.1 to 15.9 mV | 33.3 mV | ff_hot, 5 mOhm | met |
+| High range overshoot | 40 mV | 16.2 to 17.0 mV | 23.3 mV | ss_hot, 5 mOhm | met |
 | Low range undershoot, 50 uA to 5 mA | 30 mV | 7.5 mV | 22.7 mV | ff_hot, 50 mOhm | met |
 | Low range overshoot | 30 mV | 5.5 mV | 12.4 mV | ff_hot, 5 mOhm | met |
 | High range phase margin | 45 deg | 62.8 deg | 51.4 deg | ss_cold, 50 mA, 5 mOhm | met |
 | Low range phase margin | 45 deg | 66.4 deg | 63.5 deg | ff_cold, 50 uA, 5 mOhm | met |
 | Buffer local loop phase margin | 45 deg | 70.2 deg | 69.2 deg | ff_cold, 50 mA | met |
-| Supply rejection, 100 kHz, 50 mA | 26 dB | 46.4 dB | 41.5 dB | ss_hot | met |
+| Supply rejection, 100 kHz, 50 mA | 26 dB | 46.4 dB | 41.4 dB | ss_hot | met |
 | High range quiescent current | 200 uA | 43.9 uA | | tt | met |
 | Low range quiescent current | 40 uA | 31.7 uA | | tt | met |
 | Static output, line, load, corners | 1.2 V, 2 % | 1.1997 to 1.2002 V | 1.2164 V | ff_hot, 3.6 V | met |
 | Static output, 30 mismatch samples | 1.2 V, 2 % | 1.1735 to 1.2423 V | 12 of 150 outside | tt | unmet, listed |
-| Regulates after power-up, 5 mA | 1.2 V, 2 % | 1.2000 V | 1.1999 V | ff_hot | met |
-| Range change under 5 mA (stretch) | 30 mV | 4.3 mV | 4.85 mV | ff_hot | met |
-
-Outside CI, `make mc200` ran dc at tt over 200 mismatch samples on the extracted core
-(commit ece6e7d, whose circuit is that of f0a9e9b): 52 of 1000 static values fall
-outside, 1.1586 to 1.2423 V, all on the two 50 uA points, with 15.4 and 14.8 mV of output
-sigma there and 6.5 to 7.9 mV at 5 and 50 mA. `make crossings` on the same commit met
-every row at all ten crossings (design notes, Crossings).
+| Regulates after power-up, 5 mA, with ldo_ctrl | 1.2 V, 2 % | 1.2000 V | 1.1999 V | ff_hot | met |
+| Model undershoot against the transistors | 20 % | 5.5 % | 11.4 % | ff_hot | met (model) |
+| Logic testbench, failed checks | 0 | 0 | | Icarus | met |
+| Outputs unknown after reset | 0 | 0 | | Icarus | met |
+| Setup slack, slow and fast, 5 % derate | 0 ns | | 79.1 ns | slow | met (flow) |
+| Hold slack, slow and fast, 5 % derate | 0 ns | | 0.12 ns | fast | met (flow) |
+| Violations after detailed routing | 0 | 0 | | | met (flow) |
+| Range change under 5 mA, with ldo_ctrl (stretch) | 30 mV | 4.2 mV | 4.83 mV | ff_hot | met |
 
 The step figures are the worst deviation either way after each edge, from the level
 settled before it, and every static, step and quiescent window prints the slope of vout.
-The slopes stay under 0.1 mV per 100 us except on the low range 50 uA level (2.21 in dc
-at ff_hot, 3.6 V, and up to 0.86 at ss_hot and 0.68 at tt; 0.54 before the low range
+The slopes stay under 0.1 mV per 100 us except on the low range 50 uA level (2.15 in dc
+at ff_hot, 3.6 V, and up to 0.89 at ss_hot and 0.68 at tt; 0.57 before the low range
 step at ff_hot), where the output comes down to the light-load level through the load
-alone, so those two slope rows are listed.
+alone, so those two slope rows are listed. Outside CI, `make mc200` ran dc at tt over
+200 mismatch samples on the extracted core (commit ece6e7d, whose circuit is that of
+657b996): 52 of 1000 static values fall outside, 1.1586 to 1.2423 V, all on the two
+50 uA points. `make crossings` on the same commit met every row at all ten crossings
+(design notes, Crossings); it has not been rerun with the controller in func.
 
 The design review's cases in signoff/review.toml, from the same run: the detector's x
-rises at least 256 mV (ss_hot), the restart and vcore-return peaks stay at 1.2001 V, the
-output is within 0.81 mV of its level 200 us after start-up and within 0.0074 mV after
-the high range release, the inrush is at most 129.1 mA and a short draws 85.2 to
+rises at least 260 mV (ss_hot), the restart and vcore-return peaks stay at 1.2001 V, the
+output is within 0.80 mV of its level 200 us after start-up and within 0.0076 mV after
+the high range release, the inrush is at most 129.1 mA and a short draws 85.5 to
 102.4 mA. Four rows are missed and listed: the recovery after the low range release at
-ff_hot (6.32 mV against 3 mV), the output sink's current at the settled 50 uA point on
+ff_hot (6.31 mV against 3 mV), the output sink's current at the settled 50 uA point on
 one mismatch sample at ff_cold (4.05 uA against 0.5 uA, from that sample's offset), the
 phase margin with the tail's tracking held at its 0.5 mA value under 50 mA (29.2 degrees
 at ss_cold) and with every tracking node held at its 50 mA value under 0.5 mA (31.4
-degrees at ff_hot). The SOA count (stretch) was not measured in this run, because its
-ff_cold run stopped at the operating point.
+degrees at ff_hot). The SOA count (stretch) now reads converged states at every corner:
+no device is above 3.3 V at tt or the ss corners, and 120 and 144 devices see up to the
+3.6 V rail at ff_cold and ff_hot. The datasheet lists each with its voltage.
 
 The drawn core alone (signoff/core.toml, same run) is clean in DRC and LVS, and its gain
 from fb to the pass gate is 75.7 dB at tt and 75.2 dB at worst (ff_hot) against 60 dB.
@@ -146,18 +153,18 @@ It measures 104,260 um2, with 92 NMOS and 99 PMOS fingers:
 
 ![The drawn core](doc/plots/core_layout.png)
 
-The high-range load step at tt is below, from the first cut. The step is made 270 us
-after enable, and the undershoot is read from the settled 0.5 mA level (1.1904 V at tt).
-Note also the slow return after the release, when the pass device is off and only the
-0.5 mA load discharges the capacitor.
+The high range load step at tt and ff_hot, from `make datasheet` on the sources of
+commit 657b996 (extracted core):
 
-![High range load step at tt](doc/plots/load_step_tt.png)
+![High range load step](doc/plots/load_step_high.png)
 
-Loop gain at tt, 5 mOhm, broken at vsense by a Tian probe (generated by
-`tclsh scripts/plots.tcl all` from `signoff sim` runs of the first cut):
-
-![High range loop gain](doc/plots/bode_high.png)
-![Low range loop gain](doc/plots/bode_low.png)
+ldo_ctrl (rtl/ldo_ctrl.sv) runs in the function benches (func, range) through ngspice's
+d_cosim, in Icarus, with its clock and requests driven through 1 kOhm with 2 ns edges.
+Its own testbench (benches/logic_tb.sv) runs it around the real-number model
+(models/ldo_model.sv), and the kit's stock OpenROAD flow places and routes it
+(scripts/flow.tcl). The model bench (benches/model.tcl) fits the model at each corner
+from Tian runs of the loop, settled runs and a ramp on the detector, and compares it with
+the transistors on the high range step.
 
 The design review's cases have rows in signoff/review.toml and the shifters' worst corner
 in signoff/ls_cross.toml. doc/design_review.rst lists each finding with its fix and run,
@@ -172,36 +179,42 @@ open the verdict is SIGNOFF OPEN, and signoff/pending lists what is open.
 
 ## Running
 
-On a fresh machine with the kit under $PDK_ROOT, ngspice, signoff and a Python with the
-klayout module named by PYTHON_EXE:
+On a fresh machine with the kit under $PDK_ROOT, the OpenROAD flow under $FLOW_HOME,
+ngspice, Icarus Verilog, signoff and a Python with the klayout module named by
+PYTHON_EXE:
 
 ```
 apt-get install -y tcl tcllib gnuplot-nox make patch
 export PYTHON_EXE=/opt/eda/bin/python3
-make func        # power-up and high-range load step at tt, with doc/plots/load_step_tt.png
+make func        # power-up with ldo_ctrl and the high range load step at tt
 make test        # the measurement tests, as CI runs them
 ```
 
 `bash .ci/run` installs the packages, runs `make test`, draws the core (`make core`),
-runs `signoff run` on every configuration in signoff/ (ldo and review side by side, the
-short ones beside them) and prints signoff/pending. On a clean clone of commit 3573c07
-with an empty HOME, on 8 cores, it took 1640 s after the package install, within the
-1800 s aim but with less than the 8 minutes that the model, logic and flow benches will
-need: ldo took 1632 s and review 1623 s. The CI of commit 718dadb took 5273 s on a
-shared machine. It ended with SIGNOFF PASS for core, core_rules (our own LU.b and
-wide-metal spacing count on the drawn core, 0) and ls_cross, and SIGNOFF OPEN for ldo
-and review, with every failed row on the pending list. Against the run of 718dadb, every
-step figure moved by at most 0.20 mV, every static one by at most 0.056 mV, no phase
-margin moved, the supply rejection moved by 0.06 dB and the detector's rise by up to
-4.2 mV, which both runs read within 1.5 % of a finer run (design notes, CI time). The
-transient decks now stretch their step to 1 us once the supplies are up.
+compiles ldo_ctrl for d_cosim (`make ctrl`), runs `signoff run` on every configuration in
+signoff/ (ldo and review side by side, the short ones beside them) and prints
+signoff/pending. On a clean clone of commit 657b996 with an empty HOME, on 8 cores, it
+took 2409 s after the package install, over the 1800 s aim: ldo took 2399 s with five
+runs at a time and review 1609 s with four. The controller's clock is the cause. Every
+10 MHz period costs ngspice about 25 time points of the whole circuit, so func and range
+take about 330 and 290 s a corner against 30 to 40 s before, although the clock runs
+only in bursts around the controller's changes (design notes, Range controller). The
+model bench takes about 210 s a corner, the flow 117 s and the three planted faults of
+ldo 292 s. The run ended with SIGNOFF PASS for core, core_rules (our own LU.b and
+wide-metal spacing count on the drawn core, 0) and ls_cross, and SIGNOFF OPEN for ldo and
+review, with every failed row on the pending list. .ci/run now gives ldo six runs at a
+time and review three, since review waited idle for the last 13 minutes of that run.
 
 The other targets run outside CI:
 
 ```
 make core             # draw ldo_core into build/core/ldo_core.gds (layout/core.py)
 make rules            # LU.b and wide-metal spacing count on the drawn core (the row of core_rules)
-make plots            # the Bode plots, the tt load step and doc/plots/core_layout.png
+make datasheet        # the datasheet's curves into doc/plots, drawn by gnuplot (gnuplot-nox)
+make logic            # the controller's testbench in Icarus
+make flow             # the controller through the OpenROAD flow, with doc/plots/ctrl_layout.png
+make model-train      # 200 random load steps in each range on the model, tt fit
+make model-range      # 20 range changes under load on the model, tt fit
 make mc200 JOBS=7     # dc at tt over 200 mismatch samples, on the extracted core
 make crossings JOBS=2 # each block's shortest bench at the crossings, extracted core
 make op               # operating point of every core device, into doc/op_table.rst
@@ -215,20 +228,26 @@ JOBS sets how many ngspice runs go in parallel, one thread each.
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block; ldo_ls.spice is typed out by scripts/ldo_ls.tcl |
-| benches | ngspice decks, the step pacing through the supply ramp (ramp.inc), the Tian probe (tian.tcl), the SOA count (soa_count.tcl) and the core operating points (op.tcl) |
+| benches | ngspice decks, the step pacing through the supply ramp (ramp.inc), the controller in d_cosim (ctrl.inc, ctrl_cosim.sv), the Tian probe (tian.tcl), the model bench (model.tcl), the logic testbench (logic_tb.sv, logic.tcl), the SOA list (soa_count.tcl) and the core operating points (op.tcl) |
 | signoff | the locked limits, the configurations and the open items |
-| tests | tests of the measurements, their cases, and the planted fault |
-| scripts | the shifter netlist writer, the plot script, the mismatch budget, the operating-point table and the comparison of two runs' figures (compare_values.tcl) |
+| rtl | the range controller, ldo_ctrl.sv |
+| models | the real-number model (ldo_model.sv) and its long-run testbenches |
+| flow | the controller's flow configuration and constraints for the kit's OpenROAD flow |
+| tests | tests of the measurements, their cases, and the planted faults |
+| scripts | the shifter netlist writer, the flow script, the datasheet's curves and tables (datasheet.tcl, datasheet_table.tcl, soa_table.tcl), the mismatch budget, the operating-point table and the comparison of two runs' figures (compare_values.tcl) |
 | layout | the script that draws ldo_core (core.py), its picture (png.py) and our own count of LU.b and the wide-metal spacing rules (rules.py) |
-| doc | design review, design notes, plots |
+| doc | datasheet, design review, design notes, plots |
 
 ## Open items
 
 Everything in signoff/pending: the static output over mismatch and the offset budget's
 4.5 mV target, the output sink's settled current on the sample with the largest offset,
 the settled slopes of dc and tran_lo and the recovery after the low range release at
-ff_hot, the held-tracking rows (the step up with the tail and sinks lagging, and the
-first microseconds after a release), the SOA list, the real-number model, the range
-controller with its bench and flow, the planted faults for the model and the logic, and
-the datasheet. Outside the pending list, the current limit rings at about 500 kHz into a
-short at ff_hot (design notes, CI time), which no row judges yet.
+ff_hot, and the held-tracking rows (the step up with the tail and sinks lagging, and the
+first microseconds after a release). Outside the pending list, and judged by no row yet:
+the current limit rings at about 500 kHz into a short at ff_hot (design notes, CI time),
+for a few hundred microseconds after en falls the detector's input node pulls two core
+devices to 3.76 V (design notes, Devices beyond the voltage ratings), and 144 devices see
+the 3.6 V rail beyond the kit's 3.3 V maximum at the ff corners, which needs the
+foundry's rating or a change of design (datasheet). CI takes 40 minutes against the
+30 minute aim.
