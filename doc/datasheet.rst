@@ -4,7 +4,8 @@ Caspike: 1.2 V, 50 mA low-dropout regulator for IHP SG13G2
 Caspike regulates a 3.0 to 3.6 V rail down to 1.2 V for up to 50 mA, over -40 to 125 C,
 with a 1 uF ceramic output capacitor. It is meant for analog loads (a sigma-delta ADC,
 sensor bias) that sit beside switching logic, and it holds its output within 40 mV through
-a 50 mA load step in 100 ns while drawing about 44 uA of quiescent current at light load.
+a 50 mA load step in 100 ns while drawing 44 uA of quiescent current at light load in the
+high range and 32 uA in the low range (tt).
 
 A slow voltage loop sets the DC accuracy: a folded-cascode error amplifier with a PMOS
 input pair, a PMOS super source follower and an sg13_hv PMOS pass device, closed through an
@@ -206,7 +207,8 @@ A request reaches the outputs at the third clock edge after it. In the function 
 (func, range) ldo_ctrl runs in Icarus through ngspice's d_cosim with its clock and
 requests driven through 1 kOhm with 2 ns edges, and the bridges carry the logic's own
 delays from the kit's typical library (0.25 ns clock to output, 0.1 ns transitions).
-The self-checking testbench (benches/logic_tb.sv, around ldo_ctrl and the model) checks
+There the clock runs only in bursts around the controller's changes, since each period
+costs the simulator about 25 time points of the whole circuit. The self-checking testbench (benches/logic_tb.sv, around ldo_ctrl and the model) checks
 the order and spacing of every leg, range_done and ready, the synchroniser latency and
 the model's output through every range change.
 
