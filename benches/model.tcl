@@ -155,24 +155,9 @@ proc worst_error {pairs} {
 # A plain deck from the corner's header and netlist, the bench's own copies of the cells
 # dropped. Includes named in skip are left out, and the lines in after go last.
 proc plain_deck {deck_path header_path netlist_path skip after} {
-    set header {}
-    foreach line [logical_lines $header_path] {
-        if {[keyword $line] ne ".end"} {
-            lappend header $line
-        }
-    }
-    set netlist [expand $netlist_path {}]
-    set deck_lines {}
-    foreach line [lrange [logical_lines $deck_path] 1 end] {
-        if {[keyword $line] in {.include .inc} && [file tail [lindex [words $line] 1]] in $skip} {
-            continue
-        }
-        lappend deck_lines $line
-    }
-    set bench [expand_lines $deck_lines [file dirname $deck_path] [subckt_names $netlist] 0]
-    set overrides [lsearch -all -inline -regexp $header {(?i)^\s*\.param\s}]
-    set title [lindex [logical_lines $deck_path] 0]
-    join [concat [list "Model fit: $title"] $header $netlist $bench $overrides $after] \n
+    set parts [deck_parts $deck_path $header_path $netlist_path $skip]
+    join [concat [list "Model fit: [dict get $parts title]"] [dict get $parts header] \
+        [dict get $parts netlist] [dict get $parts bench] [dict get $parts overrides] $after] \n
 }
 
 proc control {saves file} {

@@ -8,30 +8,16 @@ proc fail {message} {
     return -code error -errorcode PSR $message
 }
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-    file normalize $::env($name)
-}
-
 # the deck with signoff's header and netlist, its own .ac line kept
 proc bench_lines {deck} {
-    set header {}
-    foreach line [logical_lines [environment SIGNOFF_HEADER]] {
-        if {[keyword $line] ne ".end"} {
-            lappend header $line
-        }
-    }
-    set overrides [lsearch -all -inline -regexp $header {(?i)^\s*\.param\s}]
-    set netlist [expand [environment SIGNOFF_NETLIST] {}]
-    set deck_lines [logical_lines $deck]
-    set bench [expand_lines [lrange $deck_lines 1 end] [file dirname $deck] [subckt_names $netlist] 0]
+    set parts [deck_parts $deck [environment SIGNOFF_HEADER] [environment SIGNOFF_NETLIST]]
+    set bench [dict get $parts bench]
     set analyses [lsearch -all -inline -regexp $bench {(?i)^\s*\.(ac|op|dc|tran|noise|control)\y}]
     if {[llength $analyses] != 1 || [keyword [lindex $analyses 0]] ne ".ac"} {
         fail "$deck needs exactly one .ac line and no other analysis"
     }
-    concat [list [lindex $deck_lines 0]] $header $netlist $bench $overrides
+    concat [list [dict get $parts title]] [dict get $parts header] [dict get $parts netlist] \
+        $bench [dict get $parts overrides]
 }
 
 # frequency and rejection in dB, one row a frequency

@@ -267,32 +267,18 @@ proc list_text {rows} {
 
 # simulation
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-    file normalize $::env($name)
-}
-
 # the bench with signoff's header and netlist, for the runs to add their analyses to
 proc bench_lines {deck} {
-    set header {}
-    foreach line [logical_lines [environment SIGNOFF_HEADER]] {
-        if {[keyword $line] ne ".end"} {
-            lappend header $line
-        }
-    }
-    set overrides [lsearch -all -inline -regexp $header {(?i)^\s*\.param\s}]
-    set netlist [expand [environment SIGNOFF_NETLIST] {}]
-    set deck_lines [logical_lines $deck]
-    set bench [expand_lines [lrange $deck_lines 1 end] [file dirname $deck] [subckt_names $netlist] 0]
+    set parts [deck_parts $deck [environment SIGNOFF_HEADER] [environment SIGNOFF_NETLIST]]
+    set bench [dict get $parts bench]
     foreach line $bench {
         set key [keyword $line]
         if {$key in {.control .endc .op .dc .tran .ac .noise .pz .tf .sens .disto .sp}} {
             fail "$deck has a $key line, the states' runs add their own"
         }
     }
-    concat [list "[lindex $deck_lines 0]"] $header $netlist $bench $overrides
+    concat [list [dict get $parts title]] [dict get $parts header] [dict get $parts netlist] \
+        $bench [dict get $parts overrides]
 }
 
 proc simulate_state {folder lines state} {

@@ -413,7 +413,11 @@ proc instance_path {lines subckt} {
 
 # simulation
 
-proc build_deck {deck_path subckt net instances header_path netlist_path {nodesets {}} {extra {}}} {
+# A bench deck with the corner's header and netlist, in parts: its title, the header
+# without .end, the netlist, the bench's lines with its own copies of the cells dropped,
+# and the header's parameters, which go again after the bench so that they win over its
+# defaults. Includes whose file name is in skip are left out.
+proc deck_parts {deck_path header_path netlist_path {skip {}}} {
     set header {}
     foreach line [logical_lines $header_path] {
         if {[keyword $line] ne ".end"} {
@@ -423,9 +427,29 @@ proc build_deck {deck_path subckt net instances header_path netlist_path {nodese
 
     set netlist [expand $netlist_path {}]
     set deck_lines [logical_lines $deck_path]
-    set title [lindex $deck_lines 0]
-    set bench [expand_lines [lrange $deck_lines 1 end] [file dirname $deck_path] \
-        [subckt_names $netlist] 0]
+    set kept {}
+    foreach line [lrange $deck_lines 1 end] {
+        if {[keyword $line] in {.include .inc} && [file tail [lindex [words $line] 1]] in $skip} {
+            continue
+        }
+        lappend kept $line
+    }
+    set bench [expand_lines $kept [file dirname $deck_path] [subckt_names $netlist] 0]
+    dict create title [lindex $deck_lines 0] header $header netlist $netlist bench $bench \
+        overrides [lsearch -all -inline -regexp $header {(?i)^\s*\.param\s}]
+}
+
+# a path that signoff gives in the environment
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set"
+    }
+    file normalize $::env($name)
+}
+
+proc build_deck {deck_path subckt net instances header_path netlist_path {nodesets {}} {extra {}}} {
+    set parts [deck_parts $deck_path $header_path $netlist_path]
+    set bench [dict get $parts bench]
 
     set analyses 0
     foreach line $bench {
@@ -443,7 +467,7 @@ proc build_deck {deck_path subckt net instances header_path netlist_path {nodese
         fail "$deck_path needs exactly one .ac line, it has $analyses"
     }
 
-    set body [insert_probe [concat $netlist $bench] $subckt $net $instances]
+    set body [insert_probe [concat [dict get $parts netlist] $bench] $subckt $net $instances]
     set path [instance_path $body $subckt]
     set voltage "v($path.[string tolower $net]_tian)"
     set current "i(v.$path.vtian)"
@@ -465,9 +489,8 @@ proc build_deck {deck_path subckt net instances header_path netlist_path {nodese
         "wrdata tian_current.txt $voltage $current" \
         ".endc" \
         ".end"]]
-    # the header's parameters go again after the deck, so they win over its defaults
-    set overrides [lsearch -all -inline -regexp $header {(?i)^\s*\.param\s}]
-    set text [concat [list "Tian probe at $net in $subckt: $title"] $header $body $overrides $extra $control]
+    set text [concat [list "Tian probe at $net in $subckt: [dict get $parts title]"] \
+        [dict get $parts header] $body [dict get $parts overrides] $extra $control]
     join $text \n
 }
 
