@@ -300,7 +300,8 @@ Integration notes
   resistance is inside the load step.
 - Apply a load above 5 mA only while range_done is high. The low range is for loads up
   to 5 mA.
-- The output settles 65 us after en at tt under 5 mA, and ready follows at 100 us.
+- The output reaches 1.2 V about 65 us after en at tt under 5 mA (the start-up curve
+  above, extracted core), and ready follows at 100 us, set by START_CYCLES.
 
 Devices beyond the voltage ratings
 ----------------------------------

@@ -1280,7 +1280,8 @@ folders as before.
 ldo carries about 10,100 of the 16,500 run-seconds, so review finished after 1609 s and
 ldo ran on alone for another 13 minutes, ending with its three faults (292 s). With ldo
 on six runs at a time and review on three, the CI run of commit e56c043 on a clean clone
-took 1862 s (ldo 1851 s, review 1756 s), and its values.csv files equal those of
-657b996 byte for byte. The clock's bursts are the largest new cost, and shortening them
+took 1862 s (ldo 1851 s, review 1756 s), and on commit 70f7080, whose benches write the
+same decks, 1676 s (ldo 1666 s, review 1575 s). The values.csv files of all three runs
+are equal byte for byte. The clock's bursts are the largest new cost, and shortening them
 would mean a shorter start-up count than the product's.
 

@@ -193,16 +193,17 @@ make test        # the measurement tests, as CI runs them
 `bash .ci/run` installs the packages, runs `make test`, draws the core (`make core`),
 compiles ldo_ctrl for d_cosim (`make ctrl`), runs `signoff run` on every configuration in
 signoff/ (ldo and review side by side, the short ones beside them) and prints
-signoff/pending. On a clean clone of commit e56c043 with an empty HOME, on 8 cores, it
-took 1862 s after the package install, 62 s over the 1800 s aim: ldo took 1851 s with
-six runs at a time and review 1756 s with three. Its figures equal those of the run of
-commit 657b996 byte for byte, which had ldo on five runs and review on four and took
-2409 s, as review then waited idle for the last 13 minutes. The controller's clock is
-the largest new cost. Every 10 MHz period costs ngspice about 25 time points of the
+signoff/pending. On a fresh clone of commit 70f7080 with HOME=$(mktemp -d), on 8 cores,
+it took 1676 s after the package install, within the 1800 s aim: ldo took 1666 s with
+six runs at a time and review 1575 s with three. Commit e56c043, with the same decks
+and the same split, took 1862 s, so the time varies by about 10 % from run to run. The
+figures of both runs equal those of commit 657b996 byte for byte, which had ldo on five
+runs and review on four and took 2409 s, as review then waited idle for the last 13
+minutes. The controller's clock is the largest new cost. Every 10 MHz period costs ngspice about 25 time points of the
 whole circuit, so func and range take about 330 and 290 s a corner against 30 to 40 s
 before, although the clock runs only in bursts around the controller's changes (design
 notes, Range controller). The model bench takes about 210 s a corner, the flow 117 s and
-the three planted faults of ldo 219 to 292 s. Both runs ended with SIGNOFF PASS for core,
+the three planted faults of ldo 198 to 292 s. Every run ended with SIGNOFF PASS for core,
 core_rules (our own LU.b and wide-metal spacing count on the drawn core, 0) and ls_cross,
 and SIGNOFF OPEN for ldo and review, with every failed row on the pending list.
 
@@ -250,5 +251,4 @@ the current limit rings at about 500 kHz into a short at ff_hot (design notes, C
 for a few hundred microseconds after en falls the detector's input node pulls two core
 devices to 3.76 V (design notes, Devices beyond the voltage ratings), and 144 devices see
 the 3.6 V rail beyond the kit's 3.3 V maximum at the ff corners, which needs the
-foundry's rating or a change of design (datasheet). CI takes 31 minutes against the
-30 minute aim.
+foundry's rating or a change of design (datasheet).
