@@ -65,7 +65,7 @@ JOBS ?= 2
 
 # each block's shortest bench at the crossings beyond the five corners, outside CI
 crossings: core ctrl
-	signoff sim signoff/sweeps/crossings.toml func detector short ls_cross -j $(JOBS) --out build/sweeps/crossings
+	signoff sim signoff/sweeps/crossings.toml func detector short ls_cross hold_lo -j $(JOBS) --out build/sweeps/crossings
 
 # static output over 200 mismatch samples at tt, outside CI
 mc200: core

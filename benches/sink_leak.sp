@@ -20,17 +20,13 @@ xdut vdd 0 vcore vout vout vref ibias en hi1 hi0 ldo_top
 xcap vout 0 mlcc esr=0.01
 iload vout 0 pwl(0 0 30u 0 31u 50u)
 
-* A second sink sees the regulator's own fb, vout and enable, and its current is read
-* through a meter, because the device inside the top level has no branch to measure.
-bfb fb_copy 0 v=v(xdut.fb)
-ben en_copy 0 v=v(xdut.en_h)
-bvout vout_copy 0 v=v(vout)
-vmeter vout_copy sink_drain 0
-xsink_copy vdd 0 sink_drain fb_copy vref ibias ramp_copy en_copy ldo_sink
+* The sink device has no branch of its own to put a meter in, so its drain current is
+* read from the kit model's instance inside the regulator.
+.save v(vout) v(xdut.fb) v(vref) @n.xdut.xsink.xmsink.nsg13_hv_nmos[ids]
 
 * read 500 us after start-up, once the light-load level left by the soft-start has settled
 .tran 20n 600u 0 5u
 .meas tran fb_error_mv avg par('(v(xdut.fb) - v(vref))*1000') from=500u to=600u
-.meas tran sink_a avg i(vmeter) from=500u to=600u
+.meas tran sink_a avg @n.xdut.xsink.xmsink.nsg13_hv_nmos[ids] from=500u to=600u
 .meas tran sink_ua param='sink_a*1e6'
 .end

@@ -166,6 +166,40 @@ test step-no-vout {a deck without vout gives no figures and an ngspice error} -b
         [regexp -line {failed!\s*$} [dict get $run text]]
 } -result {0 0 1 1}
 
+# ringing after each edge
+
+proc ring_check {deck up down} {
+    set run [run_ngspice $deck]
+    set ratios [all_values $run ring_ratio]
+    list [dict get $run code] [llength $ratios] \
+        [within [figure $run ring_ratio_up] $up 1e-3] [within [figure $run ring_ratio_down] $down 1e-3] \
+        [within [lindex $ratios 0] $up 1e-3] [within [lindex $ratios 1] $down 1e-3]
+}
+
+test ring-damped {a quarter after the step up and 0.4 after the release, each from its own level} -body {
+    ring_check step_damped.sp 0.25 0.4
+} -result {0 2 1 1 1 1}
+
+test ring-growing {a second swing larger than the first gives a ratio above one} -body {
+    ring_check step_ringing.sp 2.5 2.0
+} -result {0 2 1 1 1 1}
+
+test ring-none {a dip that recovers without crossing its level gives zero, though the level before it was higher} -body {
+    ring_check step_known.sp 0.0 0.0
+} -result {0 2 1 1 1 1}
+
+test ring-no-vout {a deck without vout gives no ratio} -body {
+    set run [run_ngspice step_no_vout.sp]
+    list [dict exists [dict get $run figures] ring_ratio] \
+        [regexp -line {^Error: measure\s+up_settled} [dict get $run text]]
+} -result {0 1}
+
+test ring-flat {an output that does not move after an edge gives no ratio} -body {
+    set run [run_ngspice step_swapped.sp]
+    list [dict exists [dict get $run figures] ring_ratio] \
+        [regexp -line {^Error: Can't evaluate} [dict get $run text]]
+} -result {0 1}
+
 # detector blanking
 
 test blank-released {a gate released at 60 us reads its low level in the window} -body {
