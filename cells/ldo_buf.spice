@@ -30,13 +30,16 @@ XMui pup itrack vss vss sg13_hv_nmos w=8u l=4u ng=1
 Xcn n1 vss cap_cmim w=45u l=45u
 
 * clamp on x
-* x may rise only until the pass gate reaches vdd, or after a release it winds up while
-* the pass device is off and the output later sags while it comes back.
-XMcb cref ibias vss vss sg13_hv_nmos w=1u l=4u ng=1   ; 0.5 uA
-XMcr1 cmid cmid vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
-XMcr2 cref cref cmid cmid sg13_hv_pmos w=4u l=0.5u ng=1
-XMclamp vss cref x x sg13_hv_pmos w=10u l=0.5u ng=1
-XMcoff cref en_h vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1
+* x may rise only until the pass device is nearly off, or after a release it winds up
+* while the pass device is off and the output later sags while it comes back. A clamp at
+* a fixed level on x kept the pass device above the light load at ff_hot, so the clamp
+* follows the pass current instead: cdet stays near vdd down to about 20 uA and falls
+* below it, and the clamp then holds x where the pass device still carries 20 uA.
+XMcs cdet gate vdd vdd sg13_hv_pmos w=1.7u l=0.5u ng=1   ; a pass finger drawn at 0.5 um, which the core's Metal4 spacing needs
+XMcb cdet ibias vss vss sg13_hv_nmos w=0.4u l=40u ng=1   ; 20 nA, the 20 uA threshold
+Xcdet vdd cdet cap_cmim w=18u l=18u   ; 0.5 pF, so the x, gate and cdet loop settles without ringing
+XMclamp vss cdet x vdd sg13_hv_pmos w=10u l=0.5u ng=1   ; off in regulation, its well on vdd so that no well leakage loads x
+XMcoff cdet en_h vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1   ; off while disabled
 
 * current limit pulls x up, so the follower lifts the gate
 * Pulling the gate itself would meet the shunt, which sinks milliamps to hold it.

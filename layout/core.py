@@ -130,11 +130,9 @@ PMOS_ROW = [
         + repeat("xea_XMsoft", 2) + ["dummy"]),
     ("xea_atail", "dummy xea_XMa1soft xea_XMa1 xea_XMa2 dummy".split()),
     ("vdd", ["|", "xea_XMxoff", "dummy"] + repeat("xea_XMmb xea_XMmd", 4) + ["dummy", "|"]),
-    ("vdd", "xbuf_XMpd xbuf_XMpd xbuf_XMpo xbuf_XMpo xbuf_XMcr1 xbuf_XMcoff xbuf_XMlimit".split()
-        + "xbuf_XMoff xbuf_XMinvp |".split()),
-    ("gate", repeat("xbuf_XM1", 4)),
-    ("xbuf_cmid", ["xbuf_XMcr2"]),
-    ("x", ["xbuf_XMclamp", "|"]),
+    ("vdd", "xbuf_XMpd xbuf_XMpd xbuf_XMpo xbuf_XMpo xbuf_XMcs xbuf_XMclamp xbuf_XMcoff".split()
+        + "xbuf_XMlimit xbuf_XMoff xbuf_XMinvp | |".split()),
+    ("gate", repeat("xbuf_XM1", 4) + ["|"]),
 ]
 
 # The folding nodes' devices (detector sink, folding sinks, boost outputs, cascodes)
@@ -159,7 +157,7 @@ NMOS_ROW = [
 # Each sits over the devices on its node. Cc is over the cascodes and Cf beside the
 # detector's stage.
 TOP_PASSIVES = [("xea_Xcf1", 20.0), ("xea_Xcf2", 100.0), ("xea_Xcnc", 160.0), ("xcc", 330.0),
-                ("xcx", 400.5), ("xbuf_Xcn", 423.0)]
+                ("xcx", 400.5), ("xbuf_Xcn", 423.0), ("xbuf_Xcdet", 473.0)]
 BOTTOM_PASSIVES = [("xspike_Xct", 60.0), ("xspike_Xcf", 95.0), ("xspike_Xrf", 153.5),
                    ("xcib", 343.0), ("xrib", 388.0)]
 
@@ -356,7 +354,7 @@ SENSITIVE = {"x", "casc", "fold", "gate", "fb", "vs", "itrack", "xea_itail", "xe
              "xea_tail", "ibias"}
 QUIET = {"vss", "vdd", "en_h", "hi_h1", "hi_h0", "ramp", "limit", "vref", "xea_en_hb",
          "xspike_en_hb", "xbuf_en_hb", "xea_pbias", "xea_nth", "xbuf_nnh", "xbuf_nuh",
-         "xspike_nst", "xbuf_cref", "xspike_blank", "xspike_release"}
+         "xspike_nst", "xbuf_cdet", "xspike_blank", "xspike_release"}
 
 def route(canvas, nmos, pmos, drops, bottom, pitch=TRACK_PITCH):
     """One Metal3 track a net. NMOS terminals rise on Metal2, PMOS terminals and the
