@@ -1,6 +1,6 @@
 * Folded-cascode error amplifier with load-tracking bias
 
-.subckt ldo_ea vdd vss inp inn x casc fold ibias isense itrack ramp en_h hi_h1
+.subckt ldo_ea vdd vss inp inn x casc fold cascode_gate ibias isense itrack ramp en_h hi_h1
 
 * bias reference, 1 uA from the bench
 XMib ibias ibias vss vss sg13_hv_nmos w=2u l=4u ng=1
@@ -80,8 +80,10 @@ XMsxs casc ibias vss vss sg13_hv_nmos w=4u l=40u ng=1
 * The sinks do not take the fast node. A fast rise moves casc by the cascode's change
 * of Vgs at once, and Cc turns that into a current that lifts x in the middle of the
 * undershoot.
-XMsdi fold itail vss vss sg13_hv_nmos w=40u l=4u ng=4
-XMsxi casc itail vss vss sg13_hv_nmos w=40u l=4u ng=4
+* 120u/12u, the W/L of the first cut with nine times its area, since their mismatch over
+* gm1 was most of the spread at 5 and 50 mA
+XMsdi fold itail vss vss sg13_hv_nmos w=120u l=12u ng=12
+XMsxi casc itail vss vss sg13_hv_nmos w=120u l=12u ng=12
 
 * slew boost for errors beyond about 15 mV at fb
 * Each side's share of a 1 uA pair is compared with 0.6 uA, and only the excess is
@@ -101,7 +103,13 @@ XMr2o casc ra2 vss vss sg13_hv_nmos w=6u l=2u ng=1
 * NMOS cascodes, casc is the Ahuja node
 * wide for weak inversion at full load, so the pole of casc with Cc sits near 5 MHz
 XMcd md ncasc fold vss sg13_hv_nmos w=80u l=0.5u ng=8
-XMcx x ncasc casc vss sg13_hv_nmos w=80u l=0.5u ng=8
+XMcx x cascode_gate casc vss sg13_hv_nmos w=80u l=0.5u ng=8
+
+* x-side cascode gate, about 600 kOhm from the bias
+* The detector couples into this gate. The resistor carries no DC current, so the
+* gate sits exactly on ncasc, and the cmim holds it against x through the overlap.
+Xrcg cascode_gate ncasc vss rhigh w=0.5u l=220u
+Xccg cascode_gate vss cap_cmim w=26u l=26u
 
 * cascode bias
 * x swings fifty times as far as vs, and the cascodes' gate overlap couples it into

@@ -1,45 +1,53 @@
-* Capacitive spike detector with a transimpedance stage
+* Capacitive spike detector, a capacitive-feedback stage coupled into the amplifier
 
-.subckt ldo_spike vdd vss vs fold casc ibias en_h
+.subckt ldo_spike vdd vss vs fold cascode_gate ibias ramp en_h
 
-* coupling and transimpedance, 2.2 us
-* The stage inverts, so a falling vs lifts the gate of the x-side sink and pulls x down,
-* and a rising vs lowers it and lets x rise. In band it acts as gm*Rf*Cf of capacitance.
+* input coupling and feedback, gain Cf/Cfb of about 25
+* The stage inverts, so a falling vs lifts spike_gate. Neither output carries DC current
+* into the amplifier, so the stage's mismatch is no offset.
 Xcf vs tia_in cap_cmim w=54u l=54u
-Xrf spike_gate tia_in vss rhigh w=0.5u l=184u
-* fifteen times the sink's current, so the stage is fast; short L keeps its gate light
-XMtia spike_gate tia_in vss vss sg13_hv_nmos w=80u l=1u ng=8
+Xcfb spike_gate tia_in cap_cmim w=10u l=10u
+XMtia spike_gate tia_in vss vss sg13_hv_nmos w=120u l=1u ng=12   ; wide for gm, the stage drives Cd
 
-* detector sink on the x-side folding node, weak inversion for its exponential gain
-* 0.65 uA at tt. Its mismatch against the balance sink over gm1 is most of the output
-* spread at 50 uA.
-XMspike casc spike_gate vss vss sg13_hv_nmos w=10u l=4u ng=1
+* pseudo-resistor across Cfb
+* Each device has its own well tied to its source. One conducts as a diode-connected
+* MOS and the other through its drain junction, so small signals see far more than
+* any poly resistor could give, and the DC is set without a corner near the loop.
+XMpr1 prm prm tia_in tia_in sg13_hv_pmos w=1u l=1u ng=1
+XMpr2 prm prm spike_gate spike_gate sg13_hv_pmos w=1u l=1u ng=1
 
-* balance sink on the diode side
-* Its gate is the stage's input, which sits at the detector gate's DC level but moves
-* a hundredth as far, so only the two sinks' own mismatch is offset.
-XMbal fold tia_in vss vss sg13_hv_nmos w=10u l=4u ng=1
+* restore from the bottom rail
+* A rise of vs that drives spike_gate to ground, as at the end of the soft start, leaves
+* Cfb charged further than the pseudo-resistor returns in a millisecond. This device,
+* on the bias diode's gate, conducts nanoamps only while spike_gate is within about
+* 0.1 V of ground, and brings the stage back into its range.
+XMrestore tia_in ibias spike_gate vss sg13_hv_nmos w=0.5u l=40u ng=1
 
-* bias, 9.6 uA into the stage, the same in both ranges
+* into the diode-side folding node, the linear path
+* A falling vs pushes current into fold, the mirror's output falls and x falls. In
+* band it acts as 25 Cd of capacitance, like Cc. It can only cut the mirror's current,
+* so on its own it leaves the pull on x to the x-side sinks.
+Xcd spike_gate fold cap_cmim w=24u l=24u
+
+* into the gate of the x-side cascode, the fast pull on x
+* A falling vs lifts the cascode's gate, and the cascode pulls x down by the current
+* that lifts casc against Cc. Behind its resistor that gate keeps the bias's DC and
+* follows spike_gate for about 1 us after an edge.
+Xcn spike_gate cascode_gate cap_cmim w=18u l=18u
+
+* bias, 14.4 uA into the stage, the same in both ranges
 * A range leg here kicked the stage's output when it switched, by 130 to 175 mV at vout.
 XMpd pdet pdet vdd vdd sg13_hv_pmos w=2u l=4u ng=1
-XMpt spike_gate pdet vdd vdd sg13_hv_pmos w=8u l=4u ng=1
+XMpt spike_gate pdet vdd vdd sg13_hv_pmos w=12u l=4u ng=2
 XMst pdet ibias nst vss sg13_hv_nmos w=4.8u l=4u ng=1
 XMsten nst en_h vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
-* blanking at enable
-* Rf is shorted until a capacitor charged from the stage's own bias passes the inverter's
-* threshold, a few us after the bias is up. While ibias and the stage input charge, the
-* current through Rf would otherwise hold the sink's gate up and pull x to ground. A longer
-* blanking costs more: the output is often still charging, and without the detector it
-* overshoots (1.384 V at ss_hot when vcore returns, with the release 30 us after enable).
-XMrelease release pdet vdd vdd sg13_hv_pmos w=0.4u l=4u ng=1
-Xct release vss cap_cmim w=26u l=26u
-XMreset release en_hb vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-XMbp blank release vdd vdd sg13_hv_pmos w=1u l=4u ng=1
-XMbn blank release vss vss sg13_hv_nmos w=1u l=4u ng=1
+* blanking through the soft start
+* The stage is held diode-connected until the soft-start ramp passes the inverter's
+* threshold, near the end of the soft start. Released at enable, the stage met the
+* whole rise of vs, went to its rail and stayed there past 300 us.
+XMbp blank ramp vdd vdd sg13_hv_pmos w=1u l=20u ng=1
+XMbn blank ramp vss vss sg13_hv_nmos w=4u l=1u ng=1
 XMshort spike_gate blank tia_in vss sg13_hv_nmos w=1u l=0.5u ng=1
-XMinvp en_hb en_h vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1
-XMinvn en_hb en_h vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
 .ends

@@ -122,7 +122,9 @@ def repeat(pattern, times):
 PMOS_ROW = [
     ("vdd", "xea_XMinvp xea_XMpbd xea_XMclp xea_XMncp xea_XMat xea_XMtd xea_XMt |".split()
         + "xea_XMpc xea_XMpa1 xea_XMpa2 xea_XMpa3".split() + repeat("xea_XMpf", 4) + ["|"]),
-    ("vdd", "xspike_XMpd xspike_XMpt xspike_XMrelease xspike_XMbp xspike_XMinvp | |".split()),
+    ("vdd", "xspike_XMpd xspike_XMpt xspike_XMpt xspike_XMbp | |".split()),
+    ("xspike_tia_in", ["xspike_XMpr1"]),
+    ("xspike_spike_gate", ["xspike_XMpr2"]),
     ("vdd", ["|", "dummy"] + repeat("xea_XMma xea_XMmc", 8) + ["|"] + repeat("xea_XMma xea_XMmc", 8)
         + ["dummy", "|"]),
     ("xea_tail", ["dummy"] + repeat("xea_XMsoft", 2)
@@ -142,11 +144,10 @@ NMOS_ROW = [
         + repeat("xea_XMclamp", 4) + repeat("xea_XMsd", 2)
         + "xea_XMcl2 xea_XMcl1 xea_XMatt xea_XMtrk xea_XMcmp xea_XMfa xea_XMtrt".split()
         + "xea_XMts xea_XMth xea_XMthen xea_XMti xea_XMti".split()),
-    ("vss", repeat("xspike_XMtia", 8)
-        + "xspike_XMst xspike_XMsten xspike_XMreset xspike_XMbn xspike_XMshort xspike_XMinvn".split()
-        + "dummy xspike_XMspike xspike_XMbal dummy".split()),
+    ("vss", repeat("xspike_XMtia", 12)
+        + "xspike_XMst xspike_XMsten xspike_XMrestore xspike_XMbn xspike_XMshort".split()),
     ("vss", "xea_XMsds xea_XMsxs".split()
-        + ["dummy"] + repeat("xea_XMsdi xea_XMsxi xea_XMsxi xea_XMsdi", 2) + ["dummy"]),
+        + ["dummy"] + repeat("xea_XMsdi xea_XMsxi xea_XMsxi xea_XMsdi", 6) + ["dummy"]),
     ("vss", "xea_XMth1 xea_XMth2 xea_XMr1d xea_XMr2d xea_XMr1o xea_XMr2o".split()),
     ("vss", ["dummy"] + repeat("xea_XMcd xea_XMcx xea_XMcx xea_XMcd", 4) + ["dummy", "xea_XMncd"]),
     ("vss", "xbuf_XM2 xbuf_XMns xbuf_XMnh xbuf_XMnh xbuf_XMnhen xbuf_XMni".split()
@@ -158,8 +159,9 @@ NMOS_ROW = [
 # detector's stage.
 TOP_PASSIVES = [("xea_Xcf1", 20.0), ("xea_Xcf2", 100.0), ("xea_Xcnc", 160.0), ("xcc", 330.0),
                 ("xcx", 400.5), ("xbuf_Xcn", 423.0), ("xbuf_Xcdet", 473.0)]
-BOTTOM_PASSIVES = [("xspike_Xct", 60.0), ("xspike_Xcf", 95.0), ("xspike_Xrf", 153.5),
-                   ("xcib", 343.0), ("xrib", 388.0)]
+BOTTOM_PASSIVES = [("xspike_Xcfb", 60.0), ("xspike_Xcf", 95.0), ("xspike_Xcd", 153.5),
+                   ("xspike_Xcn", 182.0), ("xea_Xccg", 205.0), ("xcib", 343.0), ("xrib", 388.0),
+                   ("xea_Xrcg", 435.0)]
 
 FREE_COLUMN = 2.5
 GAP = 0.5
@@ -351,10 +353,10 @@ class Columns:
 TRACK_PITCH = 0.8
 SENSITIVE = {"x", "casc", "fold", "gate", "fb", "vs", "itrack", "xea_itail", "xea_md",
              "xea_mc", "xea_ma", "xea_ncasc", "xspike_tia_in", "xspike_spike_gate", "xbuf_n1",
-             "xea_tail", "ibias"}
+             "xea_tail", "ibias", "cascode_gate"}
 QUIET = {"vss", "vdd", "en_h", "hi_h1", "hi_h0", "ramp", "limit", "vref", "xea_en_hb",
          "xspike_en_hb", "xbuf_en_hb", "xea_pbias", "xea_nth", "xbuf_nnh", "xbuf_nuh",
-         "xspike_nst", "xbuf_cdet", "xspike_blank", "xspike_release"}
+         "xspike_nst", "xbuf_cdet", "xspike_blank", "xspike_prm"}
 
 def route(canvas, nmos, pmos, drops, bottom, pitch=TRACK_PITCH):
     """One Metal3 track a net. NMOS terminals rise on Metal2, PMOS terminals and the

@@ -17,7 +17,6 @@ set groups {
     {"Input pair" ldo_ea XMinp 2}
     {"Folding sinks, static" ldo_ea XMsds 2}
     {"Folding sinks, tracked" ldo_ea XMsdi 2}
-    {"Detector and balance sinks" ldo_spike XMspike 2}
     {"Detector stage device" ldo_spike XMtia 1}
     {"PMOS mirror" ldo_ea XMmc 2}
     {"PMOS mirror cascodes" ldo_ea XMmd 2}
@@ -177,9 +176,10 @@ proc main {} {
     set out build/budget
     set table_file doc/mismatch_budget.rst
 
-    # nominal run at tt and 3.3 V
+    # nominal run at tt and 3.3 V, on the schematic, since a drawn core left in build may
+    # be that of other cells
     catch {exec signoff sim signoff/ldo.toml dc --corner tt --samples 0 --at vdd=3.3 \
-        -j 2 --out $out/nominal 2>@1} output
+        --schematic -j 2 --out $out/nominal 2>@1} output
     set runs [glob -nocomplain -type d $out/nominal/spec/dc/tt*]
     if {[llength $runs] != 1} {
         fail "expected one nominal dc run under $out/nominal, found [llength $runs]"
