@@ -1,4 +1,4 @@
-Output sigma in mV from ``make budget`` on commit 81f78f3, schematic, tt, 3.3 V, 27 C. Nominal output: 1.2001, 1.2000, 1.1997, 1.2001, 1.2002 V.
+Output sigma in mV from ``make budget`` on commit 52f63ae, schematic, tt, 3.3 V, 27 C. Nominal output: 1.2000, 1.2000, 1.1999, 1.2000, 1.2000 V.
 
 .. list-table::
    :header-rows: 1
@@ -22,30 +22,22 @@ Output sigma in mV from ``make budget`` on commit 81f78f3, schematic, tt, 3.3 V,
    * - Folding sinks, static
      - XMsds 4u/40u (pair)
      - 0.55
-     - 1.13
+     - 1.11
      - 0.25
      - 0.07
      - 0.26
-     - 1.57
+     - 1.33
    * - Folding sinks, tracked
-     - XMsdi 40u/4u (pair)
-     - 0.55
-     - 0.94
-     - 6.44
-     - 5.95
-     - 6.62
-     - 1.20
-   * - Detector and balance sinks
-     - XMspike 10u/4u (pair)
-     - 1.11
-     - 14.28
-     - 3.20
-     - 0.84
-     - 3.29
-     - 16.90
+     - XMsdi 120u/12u (pair)
+     - 0.18
+     - 0.47
+     - 2.39
+     - 2.05
+     - 2.45
+     - 0.65
    * - Detector stage device
-     - XMtia 80u/1u
-     - 0.78
+     - XMtia 120u/1u
+     - 0.64
      - 0.00
      - 0.00
      - 0.00
@@ -54,11 +46,11 @@ Output sigma in mV from ``make budget`` on commit 81f78f3, schematic, tt, 3.3 V,
    * - PMOS mirror
      - XMmc 160u/4u (pair)
      - 0.18
-     - 3.75
-     - 2.40
-     - 1.94
-     - 2.47
-     - 4.56
+     - 1.29
+     - 2.29
+     - 1.99
+     - 2.37
+     - 2.04
    * - PMOS mirror cascodes
      - XMmd 40u/0.5u (pair)
      - 1.01
@@ -78,8 +70,8 @@ Output sigma in mV from ``make budget`` on commit 81f78f3, schematic, tt, 3.3 V,
    * - Total
      - 
      - 
-     - 14.91
-     - 7.72
-     - 6.47
-     - 7.93
-     - 17.67
+     - 2.27
+     - 3.61
+     - 3.19
+     - 3.70
+     - 2.89
