@@ -27,7 +27,7 @@ XMrestore tia_in ibias spike_gate vss sg13_hv_nmos w=0.5u l=40u ng=1
 * A falling vs pushes current into fold, the mirror's output falls and x falls. In
 * band it acts as 25 Cd of capacitance, like Cc. It can only cut the mirror's current,
 * so on its own it leaves the pull on x to the x-side sinks.
-Xcd spike_gate fold cap_cmim w=24u l=24u
+Xcd spike_gate fold cap_cmim w=28u l=28u   ; 1.2 pF, z1 far enough under the 50 uA crossover at ff
 
 * into the gate of the x-side cascode, the fast pull on x
 * A falling vs lifts the cascode's gate, and the cascode pulls x down by the current
@@ -43,11 +43,13 @@ XMst pdet ibias nst vss sg13_hv_nmos w=4.8u l=4u ng=1
 XMsten nst en_h vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
 * blanking through the soft start
-* The stage is held diode-connected until the soft-start ramp passes the inverter's
-* threshold, near the end of the soft start. Released at enable, the stage met the
-* whole rise of vs, went to its rail and stayed there past 300 us.
+* The stage is held diode-connected until the soft-start ramp passes about 1 V, once the
+* output has reached its level. Released at enable, the stage met the whole rise of vs,
+* went to its rail and stayed there past 300 us. Released at 0.6 V of ramp, it met the
+* last 60 mV of the rise at ss, 125 C, and the charge it left on Cfb drifted out through
+* Cd for hundreds of us (6.6 mV at 200 us after start-up).
 XMbp blank ramp vdd vdd sg13_hv_pmos w=1u l=20u ng=1
-XMbn blank ramp vss vss sg13_hv_nmos w=4u l=1u ng=1
+XMbn blank ramp vss vss sg13_hv_nmos w=1u l=4u ng=1   ; threshold 0.9 to 1.05 V over the corners
 XMshort spike_gate blank tia_in vss sg13_hv_nmos w=1u l=0.5u ng=1
 
 .ends

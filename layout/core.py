@@ -160,7 +160,7 @@ NMOS_ROW = [
 TOP_PASSIVES = [("xea_Xcf1", 20.0), ("xea_Xcf2", 100.0), ("xea_Xcnc", 160.0), ("xcc", 330.0),
                 ("xcx", 400.5), ("xbuf_Xcn", 423.0), ("xbuf_Xcdet", 473.0)]
 BOTTOM_PASSIVES = [("xspike_Xcfb", 60.0), ("xspike_Xcf", 95.0), ("xspike_Xcd", 153.5),
-                   ("xspike_Xcn", 182.0), ("xea_Xccg", 205.0), ("xcib", 343.0), ("xrib", 388.0),
+                   ("xspike_Xcn", 186.0), ("xea_Xccg", 209.0), ("xcib", 343.0), ("xrib", 388.0),
                    ("xea_Xrcg", 435.0)]
 
 FREE_COLUMN = 2.5
