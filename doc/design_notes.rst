@@ -1285,3 +1285,96 @@ same decks, 1676 s (ldo 1666 s, review 1575 s). The values.csv files of all thre
 are equal byte for byte. The clock's bursts are the largest new cost, and shortening them
 would mean a shorter start-up count than the product's.
 
+
+Light-load regulation and offset
+--------------------------------
+
+**The clamp on x held the pass device on at ff, 125 C.** The first clamp stopped x one
+Vsg below vdd. At ff, 125 C, 3.6 V the pass device still carried 52.6 uA with its gate
+there, a little more than the 50 uA load and the divider, so after a 5 mA release in the
+low range the output climbed past 1.224 V over 2 ms (1.2252 V at 3 ms in a 3 ms copy of
+the dc deck on commit 718dadb). In weak inversion the clamp also loaded x, whose
+impedance is in the gigaohms at 50 uA, and the loop gain there was 27.8 dB (low range)
+and 43.1 dB (high range). The clamp now follows the pass current. A pass finger of its
+own (XMcs) works against 20 nA from the bias (XMcb, 0.4u/40u, 13.7 to 19.1 nA over the
+corners), so its drain cdet sits near vdd while the pass device carries more than about
+20 uA and falls below that, and only then does the clamp pull x down. In regulation the
+clamp's gate is above x, and with its well on vdd it does not load x at all (68.7 against
+68.0 dB at ff_hot with the well on x). 0.5 pF on cdet keeps the small loop of x, the pass
+gate and cdet from ringing (without it cdet rang for three cycles after a release, with
+0.2 pF it behaved like 0.5 pF). The sense finger is drawn at 0.5 um rather than the pass
+device's 0.45 um, because at 0.45 um its gate and drain risers broke the Metal4 spacing
+on the drawn core. On the schematic with the first detector (scratch runs of the new
+hold_lo deck and the stability benches) the output 2 ms after the release came to
+1.20048 V at ff_hot, 3.6 V, and 1.19994 V at 3.0 V, the loop gain at 50 uA to 68.7 dB
+(low range) and 73.4 dB (high range) at ff_hot and 82.8 to 90.1 dB elsewhere, and
+recover_lo to 0.90 mV at ff_hot (6.51 mV before).
+
+**A detector without standing current.** The old detector's sink (0.65 uA on casc) and
+its balance sink (on fold) gave most of the output spread at 50 uA, and attempts 4 and 6
+above show why no sizing of that stage gets round it (its share of input offset scales
+with N beta / (2 pi f_c (Rf Cf + Cc/gm_det))). Two capacitor-coupled stages were built on
+scratch copies at the same time, each with a pseudo-resistor for its DC.
+
+A non-inverting stage into casc (a PMOS pair with capacitive feedback of gain 12.5, a
+follower driving 3 pF into casc, a pull-down boost above 5.5 uA, Cc cut to 3 pF) met the
+budget (2.1 to 4.5 mV) and every locked step and margin row on the schematic, with the
+better margin at 50 mA (52.5 degrees worst). It was not taken: its DC path across the
+feedback capacitor needed replica-biased devices on both ends, a tran_hi run at ff_cold
+stopped on a time step too small at ibias, and its blanking, released near 1.4 V of ramp
+to keep the high range's settled window at ff_hot flat, was still closed at 200 us at
+ss_hot and ff_hot.
+
+The stage taken is the old transimpedance stage with Rf replaced by a feedback capacitor
+(Cfb, 0.15 pF against Cf's 4.4 pF, a gain of about 25) and two back-to-back HV PMOS across
+it as a pseudo-resistor, each with its well on its own source. Its output drives Cd into
+fold, which acts as about 25 Cd from vs through the mirror, and Cn into the gate of the
+x-side cascode, which takes ncasc's DC through 600 kOhm of rhigh (and 1 pF to ground),
+so that a falling vs lifts that gate and the cascode pulls x down. Neither path carries
+DC current. The attempts on the way, each a scratch run of tran_hi at 5 mOhm (undershoot
+at tt and ff_hot) and of stab_hi at tt, 50 mA, on the schematic:
+
+1. Gain 9, 4 pF into fold, the old blanking timer: the soft-start ramp drove the stage to
+   its rail, where it stayed past 300 us (61 and 69 mV).
+2. Blanking released by the ramp: 38.2 and 49.8 mV.
+3. A restore device (XMrestore, gate on ibias) that brings the stage back from the bottom
+   rail: 38.2 and 44.5 mV.
+4. Gain 25 and a pull-down on casc with no standing current: 35.9 and 36.4 mV at
+   44.9 degrees. Stronger pull devices oscillated at ff_hot (83 to 103 mV).
+5. Coupling into the gate of the x-side static sink: 19 to 27 degrees, because the
+   coupled current moved the shared ibias node.
+6. Coupling into the x-side cascode's gate (the path kept): Cd 1.35 pF gave 18.9 and
+   23.9 mV at 42.9 degrees, Cd 0.86 pF 51.3 degrees with 18.9 and 24.0 mV.
+
+On the drawn core the first cut (Cd 0.86 pF) lost about ten degrees at 50 uA, 41.4 at
+ff_hot and 44.0 at ff_cold in the high range against 58.2 and 51.0 on the schematic, with
+about 60 degrees at 50 mA. Cd of 1.2 pF moved z1 down and gave 48.8 (ff_hot), 51.6
+(ff_cold) and 55.8 degrees (tt) at 50 uA and 51.6 at worst at 50 mA (ss_hot) on the drawn
+core. The blanking first released at 0.6 V of ramp, while the output at ss, 125 C was
+still 60 mV short of its level. The stage then went to its rail, and the charge it left
+on Cfb drifted out through Cd for hundreds of microseconds, 6.6 mV above the settled
+level 200 us after start-up (recover_start) and 3.3 mV in recover_lo. Released near 1 V
+of ramp (0.90 to 1.05 V over the corners), both came to 2.42 and 1.82 mV at worst
+(scratch runs on the drawn core).
+
+**Tracked folding sinks.** 80u/8u in place of 40u/4u (same W/L) halved their share,
+but the budget still gave 4.4 to 4.5 mV at 5 and 50 mA, and ten samples at tt spread by
+5.3 to 5.9 mV there. A first try at 160u/8u doubled their W/L, so their current, and the
+budget rose to 6.4 to 6.6 mV. They are now 120u/12u, the W/L of the first cut with nine
+times its area, and make budget on commit 52f63ae gives 2.27, 3.61, 3.19, 3.70 and
+2.89 mV at the five points (doc/mismatch_budget.rst), with the PMOS mirror and the input
+pair as the next shares.
+
+**Ringing after the high range release.** The new row on the step benches (the swing
+past the settled level after the first peak, over that peak) reads up to 0.8 at tt and
+1.19 at ff_cold after the 50 to 0.5 mA release on the drawn core. It is not a ring but
+the integrator's windup. The output is above its level for about 30 us while 0.5 mA
+discharges the overshoot, and in that time x rises 0.65 V above its 0.5 mA level (2.66
+against 2.01 V at tt) before the clamp's cdet, falling at 40 mV/us, catches it. When the
+output crosses its level x still has that way to travel, and the output sags 11 mV below
+it. The larger tracked sinks made it worse, because their gates load the tail's
+filtered node (0.04 with 80u/8u and 0.43 with 120u/12u at tt on the schematic). Three
+attempts: the tail's filter capacitor cut from 4 pF to 0.15 pF gave 0.06 at tt but a
+tran_hi run at ff_cold stopped on a time step too small at ibias; 1.35 pF gave 0.17 at tt
+and 0.75 at ff_cold; the first detector with its 80u/8u sinks gave 0.52 at ff_cold on
+the schematic. None was taken, and ring_hi stays listed.

@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 cases through it by hand. A second review of the plan added R13 to R16. The first cut was
 then read and run at its corners, which gave R17 to R23. The plan's changes for them were
 reviewed once more (C1 to C5 in the plan's review), and those findings are folded into
-R17, R18, R19 and R21 as noted there. Each finding is
-below with its fix and the run that covers it. Runs named ``ldo``, ``review`` and
+R17, R18, R19 and R21 as noted there. A review of the drawn core gave R24 to R27. Each
+finding is below with its fix and the run that covers it. Runs named ``ldo``, ``review`` and
 ``ls_cross`` are the configurations in signoff/.
 
 .. list-table::
@@ -22,9 +22,9 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
      - Spike detector coupled onto the x-side sink and the PMOS sources: a rising output
        pulls x down, a right-half-plane zero.
      - serious
-     - Every fast path has the sign of Cc. The detector became an inverting
-       transimpedance stage, so its sink sits on the x side (a falling vsense lifts its
-       gate and pulls x down).
+     - Every fast path has the sign of Cc. The detector is an inverting stage whose
+       output drives the diode-side folding node and the x-side cascode's gate, so a
+       falling vsense pulls x down on both paths.
      - ``review`` detector_sign; ``ldo`` stab_hi, stab_lo
    * - R2
      - z1 fixed while the pass gm moves 150:1, so the loop integrates twice at light load.
@@ -41,8 +41,8 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
    * - R4
      - Crossover too low for the step rows, and a detector gate that sees 9 mV.
      - serious
-     - Mid-band gain from Cc and the detector's gm Rf Cf; the transimpedance stage lifts its
-       gate by about 100 mV on a step.
+     - Mid-band gain from Cc and the detector, which acts as about 25 times its 1.2 pF
+       coupling capacitor (R25).
      - ``ldo`` tran_hi, tran_lo at both ESR values
    * - R5
      - Supply rejection: a vdd-referenced detector leg and a plain cascode load leave the
@@ -93,15 +93,15 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
      - At 50 uA the detector's standing current on one folding node overwhelms an input
        pair running at tens of nA.
      - serious
-     - The detector's standing current is small (0.3 or 0.6 uA) and matched by a balance
-       sink on the other folding node, and gm1 grows with load. Coupling through a
-       capacitor was tried and cost phase margin (design notes).
+     - First a small standing current matched by a balance sink; since R25 the detector
+       couples through capacitors and puts no DC current into a folding node.
      - ``ldo`` vout_static_mc at 50 uA in both ranges
    * - R14
      - The detector multiplies current only when the output rises, so undershoot gets
        nothing from it.
      - serious
-     - The transimpedance stage inverts, so a falling output multiplies the x-side sink.
+     - The stage inverts, so a falling output lifts the x-side cascode's gate and pulls x
+       down, and cuts the mirror's current through fold.
      - ``ldo`` tran_hi, tran_lo
    * - R15
      - A stale ready lets the user apply 50 mA while the controller is still in the low
@@ -136,16 +136,16 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
        the design notes). The 200-sample run (make mc200 on commit
        ece6e7d, extracted core) puts 52 of 1000 values outside, all at the 50 uA
        points, with 15.4 and 14.8 mV of output sigma there and 6.5 to 7.9 mV at 5 and
-       50 mA.
-     - ``ldo`` vout_static_mc (listed in signoff/pending); ``make budget``
+       50 mA. The detector's sinks and the balance sink are gone since R25.
+     - ``ldo`` vout_static_mc; ``make budget``
    * - R18
      - Nothing pulls the output down after a light-load overshoot, x winds up after a
        release, and the start-up overshoot at ss_hot is left at 1.247 V. Includes C3
        (a threshold of its own, not the slew boost's).
      - serious
      - ldo_sink: a PMOS comparator whose threshold is 0.5 uA times 40 kOhm of rppd
-       (20 mV at fb) drives an NMOS sink on vout. A clamp on x in ldo_buf stops it about
-       one Vsg below vdd. A soft-start ramp beside the vref side of the input and boost
+       (20 mV at fb) drives an NMOS sink on vout. A clamp on x in ldo_buf stops the windup
+       (since R24 it acts only once the pass device carries less than about 20 uA). A soft-start ramp beside the vref side of the input and boost
        pairs holds the start-up and restart peaks to 1.2001 V. In the CI run of commit
        1f4cb6a (extracted core) the output is within 0.81 mV of its level 200 us after
        start-up and 0.0074 mV after the high range release at every corner, and within
@@ -166,11 +166,10 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
      - A current limit with a sense finger of its own in ldo_pass (1/1000, divided by
        11 against 10 uA on matched fingers) pulls x up, so the follower lifts the pass
        gate, and a soft-start ramp paces the start-up: an inrush of 105.8 to 129.1 mA and
-       85.2 to 102.4 mA into a short (CI run of commit 1f4cb6a, extracted core). Rf is shorted at
-       enable until a cmim charged from the detector's own bias crosses an inverter's
-       threshold, a few microseconds after the bias is up. A release 30 us after enable
-       was tried first and left the output without the detector while it charged
-       (1.3841 V at ss_hot when vcore returned). The restart and vcore-return peaks are
+       85.2 to 102.4 mA into a short (CI run of commit 1f4cb6a, extracted core). Since R25 the
+       detector's stage is held diode-connected until the soft-start ramp passes about
+       1 V, once the output has reached its level. Before, Rf was shorted until a cmim
+       charged from the detector's own bias crossed an inverter's threshold. The restart and vcore-return peaks are
        1.2001 V at worst in the same run.
      - ``review`` sequence_restart_peak, sequence_vcore_return_peak, detector_unblanked,
        short_current, inrush at every corner
@@ -219,4 +218,49 @@ below with its fix and the run that covers it. Runs named ``ldo``, ``review`` an
        tt, ss_cold and ff_hot into the design notes. The comments' currents were not
        all compared with that table yet.
      - ``make op`` (design notes, Operating points)
-
+   * - R24
+     - At ff, 125 C and 3.6 V, low range, 50 uA, the output climbs past 1.224 V after a
+       5 mA release (1.2252 V at 3 ms), because the fixed clamp on x, one Vsg below vdd,
+       keeps the pass gate from rising far enough to turn the device down to the load,
+       and loads x in weak inversion, so the loop gain at 50 uA is 27.8 dB (low range)
+       and 43.1 dB (high range) there.
+     - serious
+     - The clamp follows the pass current instead of a voltage. A pass finger of its own
+       works against 20 nA, and only once the pass device carries less than about 20 uA
+       does its drain fall and let the clamp pull x down. In regulation the clamp's gate
+       sits above x and its well is on vdd, so it does not load x. A bench holds the low
+       range at 50 uA for 2 ms after the release, and rows hold the loop gain at 50 uA to
+       60 dB in both ranges.
+     - ``review`` hold_lo at every corner; ``ldo`` gain_hi_light, gain_lo_light;
+       ``review`` recover_hi, recover_lo; ``make crossings`` (hold_lo)
+   * - R25
+     - Standing currents in the folding nodes set the offset: 0.65 uA in the detector and
+       balance sinks against 2 to 2.5 uS of gm1 at 50 uA, and the tracked folding sinks
+       at 5 and 50 mA (15.4 and 14.8 mV of output sigma at 50 uA, 6.5 to 7.9 mV at 5 and
+       50 mA in the 200-sample run). The sink_leak bench also read a second copy of
+       ldo_sink rather than the regulator's own.
+     - serious
+     - The detector became a capacitive-feedback stage (gain about 25, a pseudo-resistor
+       across its feedback capacitor) that drives fold through Cd and the x-side
+       cascode's gate through Cn, so no DC current reaches a folding node and the
+       balance sink is gone. The tracked folding sinks are 120u/12u (the W/L of the
+       first cut, nine times its area). make budget gives 2.3 to 3.7 mV. sink_leak
+       reads the drain current of the regulator's own sink from the kit model's
+       instance.
+     - ``ldo`` vout_static_mc; ``make budget``; ``make mc200`` (design notes);
+       ``review`` sink_settled
+   * - R26
+     - The step margin falls at hot corners: 33.3 mV of high range undershoot at ff,
+       125 C against 10.9 mV at ss, -40 C, because the old detector's gain followed rhigh
+       and the sink's exponential.
+     - moderate
+     - The new detector's gain is a capacitor ratio. Design target, not a locked row:
+       every step row at most 30 mV at every corner on the drawn core.
+     - ``ldo`` undershoot_hi, overshoot_hi, undershoot_lo, overshoot_lo
+   * - R27
+     - Ringing after a load edge is shown by no row.
+     - minor
+     - tran_hi and tran_lo print, after each edge, the largest swing past the settled
+       level that follows the first peak, over that peak (tests/test_measures.tcl), and
+       a row holds it to 0.3.
+     - ``ldo`` ring_hi, ring_lo

@@ -59,12 +59,14 @@ The error amplifier's PMOS pair steers a small tail (140 nA, 280 nA in the high 
 plus a share of the load) between two NMOS folding nodes. A rise of vsense raises x in
 three ways, all with the same sign: through the input pair and the PMOS mirror (the slow
 integrator), through Cc into the x-side cascode source (Ahuja), and through the spike
-detector. The detector is a transimpedance stage (Cf 4.4 pF into a diode-connected NMOS
-with 500 kOhm of rhigh from its drain) whose output drives a sink on the x-side folding
-node. In band it acts as gm Rf Cf of capacitance, so the mid-band gain from vsense to the
-pass gate is (Cc + gm Rf Cf) / C_x. On a falling edge it lifts that sink's gate by about
-100 mV, which multiplies its current in weak inversion and pulls x, and so the pass gate,
-down quickly.
+detector. The detector is a capacitive-feedback amplifier: Cf (4.4 pF) from vsense into
+the gate of an NMOS stage, 0.15 pF of feedback from its output, so a gain of about 25 in
+band, and a pseudo-resistor of two back-to-back PMOS across the feedback capacitor, which
+sets the DC with a corner of a few hertz. Its output drives 0.86 pF into the diode-side
+folding node, which acts like 25 times that capacitance from vsense through the mirror,
+and 0.5 pF into the gate of the x-side cascode, which pulls x down on a falling edge.
+Neither path carries DC current into a folding node, so the stage's mismatch is no
+offset.
 
 The sense device (1/1000 of the pass device) feeds a diode, clamped near 93 uA, whose
 current is divided by 100 into two filtered replica diodes. The tail and the folding
@@ -79,15 +81,17 @@ pulls vout down. The level shifters force every output low while vcore is absent
 Four paths act only outside the settled window. ldo_sink compares fb with vref through
 a PMOS pair with 40 kOhm of rppd in the source of its vref side, so it trips 20 mV above
 the settled point at fb (0.5 uA times 40 kOhm) and then sinks milliamps from vout. A
-PMOS clamp stops x about one Vsg below vdd, so x does not wind up while the pass device
-is off. A second 1/1000 sense finger of the pass device is divided by 11 and compared
+pass finger of its own in the buffer works against 20 nA, and once the pass device
+carries less than about 20 uA it lets a PMOS clamp pull x down, so x does not wind up
+while the output is above its level. In regulation the clamp's gate sits above x. A
+second 1/1000 sense finger of the pass device is divided by 11 and compared
 with 10 uA from the bias, and past about 94 mA at tt it pulls x up, so the follower lifts
 the pass gate. At enable a 3.3 pF cmim in ldo_sink charges from about 29 nA (the ramp),
 and a device beside the vref side of the input pair, and one beside the boost pair, lets
 the lower of ramp and vref set the loop, so the output follows the ramp to 1.2 V in
-about 65 us instead of overshooting. The detector's Rf is shorted at enable until a
-small cmim charged from the detector's own bias passes an inverter's threshold, so the
-bias coming up cannot pull x to ground, and ibias is bypassed by a 2.4 pF cmim behind
+about 65 us instead of overshooting. The detector's feedback capacitor is shorted until
+the ramp passes an inverter's threshold, because the ramp's rise through Cf would
+otherwise drive the stage to its rail and leave the capacitor charged, and ibias is bypassed by a 2.4 pF cmim behind
 10 kOhm so that a range change does not kick the detector.
 
 ## Results
