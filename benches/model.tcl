@@ -282,14 +282,15 @@ proc loop_parameter {light full load full_load} {
 }
 
 # the model's loop gain at one frequency, as a complex pair
-proc model_gain {frequency ax fx fast gm load parameters} {
+proc model_gain {frequency ax fx gm load parameters} {
     set pi [expr {acos(-1.0)}]
     set omega [expr {2.0 * $pi * $frequency}]
     set omega_x [expr {2.0 * $pi * $fx}]
-    set tau [dict get $parameters tau_det]
-    set pole [list 1.0 [expr {$omega * $tau}]]
-    set detector [cdiv [cdiv [list $fast 0.0] [cmul $pole $pole]] \
-        [list 1.0 [expr {$omega * [dict get $parameters tau_pull]}]]]
+    set restore [expr {$omega * [dict get $parameters tau_restore]}]
+    set detector [cmul [list [dict get $parameters kdet] 0.0] \
+        [cdiv [list 0.0 $restore] [list 1.0 $restore]]]
+    set detector [cdiv $detector [list 1.0 [expr {$omega * [dict get $parameters tau_det]}]]]
+    set detector [cdiv $detector [list 1.0 [expr {$omega * [dict get $parameters tau_pull]}]]]
     set fast_path [cadd [list [dict get $parameters kcc] 0.0] $detector]
     set amplifier [cdiv [cadd [list [expr {$ax * $omega_x}] 0.0] [cmul [list 0.0 $omega] $fast_path]] \
         [list $omega_x $omega]]
@@ -309,8 +310,6 @@ proc magnitude {pair} {
 # frequency and the measured crossover and phase margin. The gain at the lowest
 # frequency is nearly proportional to the DC gain, so three scalings find it.
 proc fit_loop {loop gm parameters} {
-    set fast [expr {[dict get $parameters s0_det] * [dict get $parameters rt_det]
-        / [dict get $parameters vs_det]}]
     set load [dict get $loop load]
     set low_frequency [lindex [dict get $loop bode] 0 0]
     set target [expr {10.0 ** ([dict get $loop gain_db] / 20.0)}]
@@ -327,9 +326,9 @@ proc fit_loop {loop gm parameters} {
             set ax 1000.0
             for {set iteration 0} {$iteration < 3} {incr iteration} {
                 set ax [expr {$ax * $target
-                    / [magnitude [model_gain $low_frequency $ax $fx $fast $gm $load $parameters]]}]
+                    / [magnitude [model_gain $low_frequency $ax $fx $gm $load $parameters]]}]
             }
-            lassign [model_gain $ugf $ax $fx $fast $gm $load $parameters] re im
+            lassign [model_gain $ugf $ax $fx $gm $load $parameters] re im
             set phase [expr {atan2($im, $re) * $degrees}]
             if {$phase > 90.0} {
                 set phase [expr {$phase - 360.0}]
@@ -346,10 +345,26 @@ proc fit_loop {loop gm parameters} {
         pm_deg $model_margin
 }
 
-# Detector from the ramp. The gate's swing per slope and its two poles come first.
-# The sink's pull on x is then fitted as s0 (exp(swing / vs) - 1) through a lag, since the
-# pull reaches x through the cascode, plus kcc times the slope, with the amplifier's own
-# share taken out. Samples where x has run down to its floor are left out.
+# one pole on a sampled input, exact for an input that is linear between samples
+proc one_pole {times values tau} {
+    set output [list [lindex $values 0]]
+    set level [lindex $values 0]
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            u0 [lrange $values 0 end-1] u1 [lrange $values 1 end] {
+        set rate [expr {($u1 - $u0) / ($t1 - $t0)}]
+        set decay [expr {exp(-($t1 - $t0) / $tau)}]
+        set level [expr {$u1 - $rate * $tau + ($level - $u0 + $rate * $tau) * $decay}]
+        lappend output $level
+    }
+    return $output
+}
+
+# Detector from the ramp. The stage's output is an inverted copy of the fall of vs, gain
+# times larger, through one pole. Its pull on x is linear, since Cd and Cn carry currents
+# in proportion to the rate of that output, so x moves by kdet times the rate of what the
+# stage sees of vs, through one lag for the cascode and the mirror. The rate of x is
+# fitted as that plus kcc times the rate of vs (Cc), with the amplifier's own share taken
+# out. Samples where x has run down to its floor are left out.
 proc fit_detector {table spike start ramp slope integrator} {
     set times [column $table {^time$}]
     set vs [column $table {^v\(vsense\)$|^vsense$}]
@@ -362,154 +377,211 @@ proc fit_detector {table spike start ramp slope integrator} {
     set x0 [value_at $times $x $start]
     set vs0 [value_at $times $vs $start]
     set g0 [value_at $times $gate $start]
+    set instants {}
+    set drops {}
     set samples {}
     set peak 0.0
-    for {set index 1} {$index <= $count} {incr index} {
+    for {set index 0} {$index <= $count} {incr index} {
         set time [expr {$start + $index * $step}]
         set level [value_at $times $x $time]
         set swing [expr {[value_at $times $gate $time] - $g0}]
-        set rate [expr {([value_at $times $x [expr {$time + $step / 2.0}]]
-            - [value_at $times $x [expr {$time - $step / 2.0}]]) / $step}]
-        set own [expr {$omega_x * ($ax * ([value_at $times $vs $time] - $vs0) - ($level - $x0))}]
-        set falling [expr {$time - $start < $ramp ? 1.0 : 0.0}]
-        lappend samples [list $time $swing [expr {$rate - $own}] [expr {$level > 0.45}] $falling]
-        if {$time - $start <= $ramp} {
-            set peak [expr {max($peak, $swing)}]
-        }
+        set early [expr {$time - $step / 2.0}]
+        set late [expr {$time + $step / 2.0}]
+        set rate [expr {([value_at $times $x $late] - [value_at $times $x $early]) / $step}]
+        set vs_rate [expr {([value_at $times $vs $late] - [value_at $times $vs $early]) / $step}]
+        set change [expr {[value_at $times $vs $time] - $vs0}]
+        set own [expr {$omega_x * ($ax * $change - ($level - $x0))}]
+        lappend instants $time
+        lappend drops $change
+        lappend samples [list $swing $vs_rate [expr {$rate - $own}] [expr {$level > 0.45}]]
+        set peak [expr {max($peak, abs($swing))}]
     }
     if {$peak < 0.01} {
         return [fit_without_detector $samples $slope $peak]
     }
-    # two equal poles from the slope to the gate, rt and tau by least squares on the ramp
+
+    # gain and pole of the stage, least squares over the ramp and the settling after it
     set fit {}
     for {set index 0} {$index <= 160} {incr index} {
         set trial [expr {5e-9 * 80.0 ** ($index / 160.0)}]
+        set seen [one_pole $instants $drops $trial]
         set product 0.0
         set square 0.0
-        set rows {}
-        foreach sample $samples {
-            lassign $sample time swing
-            set elapsed [expr {$time - $start}]
-            if {$elapsed > $ramp} {
-                break
-            }
-            set shape [expr {1.0 - (1.0 + $elapsed / $trial) * exp(-$elapsed / $trial)}]
-            set product [expr {$product + $shape * $swing}]
-            set square [expr {$square + $shape * $shape}]
-            lappend rows [list $shape $swing]
+        foreach view $seen sample $samples {
+            set swing [lindex $sample 0]
+            set product [expr {$product + $view * $swing}]
+            set square [expr {$square + $view * $view}]
         }
-        set level [expr {$product / $square}]
+        if {$square <= 0.0} {
+            fail "vs does not move on the detector's ramp"
+        }
+        set gain [expr {-$product / $square}]
         set residual 0.0
-        foreach row $rows {
-            lassign $row shape swing
-            set residual [expr {$residual + ($swing - $level * $shape) ** 2}]
+        foreach view $seen sample $samples {
+            set residual [expr {$residual + ([lindex $sample 0] + $gain * $view) ** 2}]
         }
         if {$fit eq {} || $residual < [lindex $fit 0]} {
-            set fit [list $residual $level $trial]
+            set fit [list $residual $gain $trial $seen]
         }
     }
-    lassign $fit residual level tau
-    set rt [expr {$level / $slope}]
+    lassign $fit residual gain tau seen
+    if {$gain <= 0.0} {
+        fail "the detector's output follows vs instead of inverting it (gain [format %.3g $gain])"
+    }
 
-    # -rate = kcc slope (while vs falls) + s0 f, f the lagged shape
+    # rate of x = kcc rate of vs + kdet rate of the stage's view, lagged
     set best {}
     foreach lag {4e-9 10e-9 20e-9 30e-9 40e-9 50e-9 60e-9 80e-9 100e-9 130e-9 160e-9 200e-9 250e-9 300e-9} {
         set weight [expr {1.0 - exp(-$step / $lag)}]
-        for {set index 0} {$index <= 120} {incr index} {
-            set scale [expr {0.005 * 40.0 ** ($index / 120.0)}]
-            set lagged 0.0
-            set rows {}
-            foreach sample $samples {
-                lassign $sample time swing rate valid falling
-                set lagged [expr {$lagged + $weight * (exp($swing / $scale) - 1.0 - $lagged)}]
-                if {$valid} {
-                    lappend rows [list $falling $lagged [expr {-$rate}]]
-                }
+        set lagged 0.0
+        set rows {}
+        foreach view $seen drop $drops sample $samples {
+            lassign $sample swing vs_rate rate valid
+            set lagged [expr {$lagged + $weight * (($drop - $view) / $tau - $lagged)}]
+            if {$valid} {
+                lappend rows [list $vs_rate $lagged $rate]
             }
-            set fit [least_squares $rows]
-            if {$fit eq {}} {
-                continue
+        }
+        set result [least_squares $rows]
+        if {$result eq {}} {
+            continue
+        }
+        lassign $result kcc kdet residual
+        if {$kdet <= 0.0} {
+            continue
+        }
+        if {$best eq {} || $residual < [lindex $best 0]} {
+            set largest 0.0
+            foreach row $rows {
+                set largest [expr {max($largest, abs($kdet * [lindex $row 1]))}]
             }
-            lassign $fit offset s0 residual
-            if {$s0 <= 0.0} {
-                continue
-            }
-            if {$best eq {} || $residual < [lindex $best 0]} {
-                set best [list $residual $s0 $scale [expr {$offset / $slope}] $lag [llength $rows]]
-            }
+            set best [list $residual $kdet $kcc $lag [llength $rows] $largest]
         }
     }
     if {$best eq {}} {
-        fail "no exponential fits the detector's pull on x"
+        fail "no linear pull fits the detector's effect on x"
     }
-    lassign $best residual s0 scale kcc lag used
-    set largest 0.0
-    foreach sample $samples {
-        lassign $sample time swing rate valid
-        if {$valid} {
-            set largest [expr {max($largest, -$rate)}]
-        }
-    }
-    dict create rt_det $rt tau_det $tau s0_det $s0 vs_det $scale kcc $kcc tau_pull $lag \
-        pull_peak $largest rms [expr {sqrt($residual / $used)}] swing_peak $peak
+    lassign $best residual kdet kcc lag used largest
+    dict create gain_det $gain tau_det $tau kdet $kdet kcc $kcc tau_pull $lag \
+        pull_peak $largest rms [expr {sqrt($residual / $used)}] swing_peak $peak gate_rest $g0
 }
 
-# A gate that moves less than 10 mV, against 70 to 220 mV in a working detector, has no
-# exponential to fit, so the pull is left out and only the Cc share is kept.
+# An output that moves less than 10 mV, against some 300 mV in a working detector, has
+# nothing to fit, so the detector is left out and only the Cc share is kept.
 proc fit_without_detector {samples slope peak} {
     set total 0.0
     set count 0
     foreach sample $samples {
-        lassign $sample time swing rate valid falling
-        if {$valid && $falling} {
-            set total [expr {$total - $rate}]
+        lassign $sample swing vs_rate rate valid
+        if {$valid && $vs_rate < -0.5 * $slope} {
+            set total [expr {$total + $rate / $vs_rate}]
             incr count
         }
     }
     if {$count == 0} {
         fail "no sample of the ramp is left to fit"
     }
-    dict create rt_det [expr {max($peak, 0.0) / $slope}] tau_det 50e-9 s0_det 0.0 vs_det 0.03 \
-        kcc [expr {max(0.0, $total / $count / $slope)}] tau_pull 50e-9 pull_peak 0.0 rms 0.0 \
-        swing_peak $peak
+    dict create gain_det 0.0 tau_det 50e-9 kdet 0.0 kcc [expr {max(0.0, $total / $count)}] \
+        tau_pull 50e-9 pull_peak 0.0 rms 0.0 swing_peak $peak gate_rest 0.0
 }
 
-# y = a u + b v by least squares over rows {u v y}, a held at 0 if it comes out negative;
-# returns {a b residual}, or nothing when the rows can't decide
+# y as a sum of the columns before it, by least squares over rows {u v ... y}; a
+# coefficient that comes out negative is held at 0 and the rest fitted again. Returns the
+# coefficients and the residual, or nothing when the rows can't decide.
 proc least_squares {rows} {
-    set suu 0.0
-    set suv 0.0
-    set svv 0.0
-    set suy 0.0
-    set svy 0.0
-    foreach row $rows {
-        lassign $row u v y
-        set suu [expr {$suu + $u * $u}]
-        set suv [expr {$suv + $u * $v}]
-        set svv [expr {$svv + $v * $v}]
-        set suy [expr {$suy + $u * $y}]
-        set svy [expr {$svy + $v * $y}]
+    set size [expr {[llength [lindex $rows 0]] - 1}]
+    set free [lrepeat $size 1]
+    while {1} {
+        set columns {}
+        for {set index 0} {$index < $size} {incr index} {
+            if {[lindex $free $index]} {
+                lappend columns $index
+            }
+        }
+        if {$columns eq {}} {
+            return {}
+        }
+        set solution [normal_equations $rows $columns]
+        if {$solution eq {}} {
+            return {}
+        }
+        set negative {}
+        foreach index $columns value $solution {
+            if {$value < 0.0} {
+                lappend negative $index
+            }
+        }
+        if {$negative eq {}} {
+            break
+        }
+        foreach index $negative {
+            lset free $index 0
+        }
     }
-    set determinant [expr {$suu * $svv - $suv * $suv}]
-    if {$svv <= 0.0} {
-        return {}
-    }
-    if {$determinant > 1e-12 * $suu * $svv} {
-        set a [expr {($suy * $svv - $svy * $suv) / $determinant}]
-        set b [expr {($svy * $suu - $suy * $suv) / $determinant}]
-    } else {
-        set a -1.0
-    }
-    if {$a < 0.0} {
-        set a 0.0
-        set b [expr {$svy / $svv}]
+    set coefficients [lrepeat $size 0.0]
+    foreach index $columns value $solution {
+        lset coefficients $index $value
     }
     set residual 0.0
     foreach row $rows {
-        lassign $row u v y
-        set residual [expr {$residual + ($y - $a * $u - $b * $v) ** 2}]
+        set estimate 0.0
+        foreach coefficient $coefficients value [lrange $row 0 end-1] {
+            set estimate [expr {$estimate + $coefficient * $value}]
+        }
+        set residual [expr {$residual + ([lindex $row end] - $estimate) ** 2}]
     }
-    list $a $b $residual
+    concat $coefficients [list $residual]
+}
+
+# solve the normal equations for the chosen columns by elimination with pivoting
+proc normal_equations {rows columns} {
+    set count [llength $columns]
+    set matrix {}
+    foreach first $columns {
+        set line {}
+        foreach second [concat $columns end] {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $first] * [lindex $row $second]}]
+            }
+            lappend line $sum
+        }
+        lappend matrix $line
+    }
+    set scale 0.0
+    for {set index 0} {$index < $count} {incr index} {
+        set scale [expr {max($scale, abs([lindex $matrix $index $index]))}]
+    }
+    if {$scale <= 0.0} {
+        return {}
+    }
+    for {set pivot 0} {$pivot < $count} {incr pivot} {
+        set best $pivot
+        for {set index $pivot} {$index < $count} {incr index} {
+            if {abs([lindex $matrix $index $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $index
+            }
+        }
+        if {abs([lindex $matrix $best $pivot]) <= 1e-12 * $scale} {
+            return {}
+        }
+        set line [lindex $matrix $best]
+        lset matrix $best [lindex $matrix $pivot]
+        lset matrix $pivot $line
+        for {set index 0} {$index < $count} {incr index} {
+            if {$index == $pivot} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $index $pivot] / [lindex $line $pivot]}]
+            set other [lindex $matrix $index]
+            lset matrix $index [lmap value $other top $line {expr {$value - $factor * $top}}]
+        }
+    }
+    set solution {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend solution [expr {[lindex $matrix $index end] / [lindex $matrix $index $index]}]
+    }
+    return $solution
 }
 
 # the model in Icarus
@@ -646,17 +718,28 @@ proc main {} {
         [dict get $pass is] [dict get $pass vt] [dict get $pass slope] [dict get $pass rms_pct]]
 
     # detector and amplifier, each fit taking the other's last values
-    foreach {name value} {s0_det 0.0 rt_det 0.0 vs_det 0.03 tau_det 50e-9 tau_pull 50e-9 kcc 0.0} {
+    foreach {name value} {kdet 0.0 tau_det 50e-9 tau_pull 50e-9 tau_restore 1e-3 kcc 0.0} {
         dict set parameters $name $value
     }
     set integrator {0.0 0.0}
     set pi [expr {acos(-1.0)}]
     for {set round 0} {$round < 3} {incr round} {
         set detector [fit_detector $ramp $spike [expr {$t_break + 1e-6}] 400e-9 49.5e3 $integrator]
-        foreach name {rt_det tau_det s0_det vs_det tau_pull} {
+        foreach name {kdet tau_det tau_pull} {
             dict set parameters $name [dict get $detector $name]
         }
+        # The ramp runs at the load step's slope and the pull stays linear on it, so the
+        # limit is not reached there. It is set half again above the fastest pull seen.
         dict set parameters slew_det [expr {max(1.5 * [dict get $detector pull_peak], 1.0)}]
+        set gain [dict get $detector gain_det]
+        set rest [dict get $detector gate_rest]
+        if {$gain > 0.0} {
+            dict set parameters range_rise [expr {$rest / $gain}]
+            dict set parameters range_fall [expr {($vdd - $rest) / $gain}]
+        } else {
+            dict set parameters range_rise 0.0
+            dict set parameters range_fall 0.0
+        }
         dict set parameters slew_cc [expr {max([dict get $detector kcc], 0.1) * 49.5e3}]
         set fits [dict create]
         dict for {name loop} $loops {
@@ -672,12 +755,14 @@ proc main {} {
         set integrator [list $ax [expr {2.0 * $pi * $fx}]]
     }
     parameters_drop parameters kcc
-    puts [format "detector fit: gate swing %.1f mV, rt %.4g s, tau %.4g s, s0 %.4g V/s, vs %.4f V, lag %.3g s, Cc share on the ramp %.3f, peak pull %.4g V/s, rms %.3g V/s" \
-        [expr {[dict get $detector swing_peak] * 1e3}] [dict get $detector rt_det] [dict get $detector tau_det] [dict get $detector s0_det] \
-        [dict get $detector vs_det] [dict get $detector tau_pull] [dict get $detector kcc] \
-        [dict get $detector pull_peak] [dict get $detector rms]]
-    puts [format "detector small-signal gain g_det %.2f" [expr {[dict get $detector s0_det]
-        * [dict get $detector rt_det] / [dict get $detector vs_det]}]]
+    puts [format "detector fit: output swing %.1f mV at rest %.4f V, gain %.2f, tau %.4g s, kdet %.3f, lag %.3g s, Cc share on the ramp %.3f, peak pull %.4g V/s, rms %.3g V/s" \
+        [expr {[dict get $detector swing_peak] * 1e3}] [dict get $detector gate_rest] \
+        [dict get $detector gain_det] [dict get $detector tau_det] [dict get $detector kdet] \
+        [dict get $detector tau_pull] [dict get $detector kcc] [dict get $detector pull_peak] \
+        [dict get $detector rms]]
+    puts [format "detector range: %.2f mV of rise and %.1f mV of fall at vout, pull limit %.4g V/s" \
+        [expr {[dict get $parameters range_rise] * 1e3}] [expr {[dict get $parameters range_fall] * 1e3}] \
+        [dict get $parameters slew_det]]
     dict for {name fit} $fits {
         puts [format "amplifier fit %s: ax %.1f, fx %.4g Hz, kcc %.3f, crossover missed by %.1f %%, margin %.1f deg against %.1f" \
             $name [dict get $fit ax] [dict get $fit fx] [dict get $fit kcc] [dict get $fit miss_pct] \

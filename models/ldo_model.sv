@@ -2,51 +2,54 @@
 
 // Timed real-number model of the Caspike regulator, stepped every 1 ns. The amplifier
 // output x is a one-pole amplifier on the error at vout plus a fast path on the slope of
-// vout: Cc as a flat gain that saturates, and the detector, whose gate follows the slope
-// through two poles and whose sink pulls x down exponentially in that swing. The pass gate
-// follows x through the buffer, the pass current is an EKV curve of the gate (so its gm
-// follows the load), and what is left over charges 1 uF through its ESR and ESL. The
-// defaults are the model bench's fit at tt.
+// vout. Cc is a flat gain on that slope that saturates. The detector is a second linear
+// share of that slope (kdet, through Cd and Cn), seen through the stage's pole and a lag
+// to x, up to a limit on the rate at which it moves x, and only over the swing that its
+// output has between the rails. The
+// pass gate follows x through the buffer, the pass current is an EKV curve of the gate
+// (so its gm follows the load), and what is left over charges 1 uF through its ESR and
+// ESL. The defaults are the model bench's fit at tt.
 module ldo_model #(
     // pass device, EKV fit of the gate to the current
-    parameter real is_pass = 0.000303,   // A
-    parameter real vt_pass = 0.5725,     // V
-    parameter real slope_pass = 0.07139, // V, 2 n Ut
+    parameter real is_pass = 0.0002907,  // A
+    parameter real vt_pass = 0.57,       // V
+    parameter real slope_pass = 0.07035, // V, 2 n Ut
     parameter real v_buffer = 0.6185,    // V, gate above x
     parameter real x_center = 2.021,     // V, x at zero error
     parameter real tau_buffer = 1e-08,   // s
 
     // voltage loop, each range at light load (50 uA) and at full load, log-interpolated
-    parameter real ax_hi_light = 1635,
-    parameter real ax_hi_full = 1159,
-    parameter real fx_hi_light = 149.6,  // Hz
-    parameter real fx_hi_full = 2512,
-    parameter real ax_lo_light = 890.7,
-    parameter real ax_lo_full = 4244,
-    parameter real fx_lo_light = 223.9,
-    parameter real fx_lo_full = 298.5,
+    parameter real ax_hi_light = 7799.0,
+    parameter real ax_hi_full = 2.600e+04,
+    parameter real fx_hi_light = 33.5,   // Hz
+    parameter real fx_hi_full = 1.0,
+    parameter real ax_lo_light = 5693.0,
+    parameter real ax_lo_full = 6.988e+05,
+    parameter real fx_lo_light = 37.58,
+    parameter real fx_lo_full = 1.0,
     parameter real full_hi = 50e-3,      // A
     parameter real full_lo = 5e-3,
-    parameter real kcc_hi_light = 24.24, // V/V, x per vout through Cc
-    parameter real kcc_hi_full = 20.31,
-    parameter real kcc_lo_light = 24.24,
-    parameter real kcc_lo_full = 20.31,
-    parameter real slew_cc = 6.553e+04,  // V/s, most that the Cc path moves x
+    parameter real kcc_hi_light = 0.0,   // V/V, x per vout through Cc
+    parameter real kcc_hi_full = 28.94,
+    parameter real kcc_lo_light = 0.0,
+    parameter real kcc_lo_full = 24.24,
+    parameter real slew_cc = 4950.0,     // V/s, most that the Cc path moves x
 
     // detector path
-    parameter real rt_det = 2.804e-06,   // V per V/s, gate swing per slope of vout
-    parameter real tau_det = 4.351e-08,  // s, each of two poles
-    parameter real s0_det = 5.143e+05,   // V/s, pull on x per e-fold of the sink current
-    parameter real vs_det = 0.06413,     // V, gate swing per e-fold
-    parameter real tau_pull = 8e-08,     // s, from the sink's gate to x
-    parameter real slew_det = 5.484e+06, // V/s
+    parameter real kdet = 40.1,          // V/V, x per vout through Cd and Cn
+    parameter real tau_det = 7.322e-08,  // s, the stage's pole
+    parameter real tau_pull = 1.3e-07,   // s, from the stage's output to x
+    parameter real slew_det = 2.687e+06, // V/s, 1.5 times its fastest on the bench's ramp
+    parameter real range_rise = 0.02668, // V at vout, until the stage's output reaches vss
+    parameter real range_fall = 0.1675,  // V at vout, until it reaches vdd
+    parameter real tau_restore = 0.001,  // s, the pseudo-resistor's return, not fitted
     parameter real x_floor = 0.25,       // V
     parameter real slew_boost = 0.3e6,   // V/s at x beyond 30 mV of error, not fitted
 
     // range change and quiescent current
     parameter real kick_range = 0.18,    // V at x, set to the range change of 4.3 mV at tt
-    parameter real iq_hi = 4.388e-05,    // A
-    parameter real iq_lo = 3.167e-05,
+    parameter real iq_hi = 4.685e-05,    // A
+    parameter real iq_lo = 3.464e-05,
 
     // soft-start, output network
     parameter real ramp_rate = 9.0e3,    // V/s at vref
@@ -69,9 +72,9 @@ module ldo_model #(
 
     real x = 0.0;
     real gate = 0.0;
-    real v_input = 0.0;
+    real v_seen = 0.0;
     real v_det = 0.0;
-    real pull = 0.0;
+    real det_rate = 0.0;
     real v_cap = 0.0;
     real i_cap = 0.0;
     real i_pass = 0.0;
@@ -121,7 +124,7 @@ module ldo_model #(
     always @(en) iq = en ? (range_high ? iq_hi : iq_lo) : 0.0;
 
     always #1 begin
-        real target, error, slope, share, ax, fx, kcc, pull_target, i_prev, vsg;
+        real target, error, slope, share, ax, fx, kcc, det_last, det_target, i_prev, vsg;
 
         // soft-start, vref is reached about 65 us after enable
         if (en)
@@ -146,24 +149,34 @@ module ldo_model #(
             kcc = kcc_lo_light + (kcc_lo_full - kcc_lo_light) * share;
         end
 
-        // detector gate and its sink's pull on x, blanked while disabled
-        if (en) begin
-            v_input = v_input + dt / tau_det * (-rt_det * slope - v_input);
-            v_det = v_det + dt / tau_det * (v_input - v_det);
-            pull_target = s0_det * ($exp(v_det / vs_det) - 1.0);
-            if (pull_target > slew_det)
-                pull_target = slew_det;
-            pull = pull + dt / tau_pull * (pull_target - pull);
+        // detector, held through the soft start as the cell's blanking holds it
+        // The stage sees the change of vout, clipped where its output reaches a rail, and
+        // the pseudo-resistor returns it to rest far slower than any load edge. The limit
+        // on its rate comes from a fall of vout and is used on a rise too.
+        if (en && v_ramp >= vref) begin
+            v_seen = v_seen + slope * dt - dt / tau_restore * v_seen;
+            if (v_seen > range_rise)
+                v_seen = range_rise;
+            if (v_seen < -range_fall)
+                v_seen = -range_fall;
+            det_last = v_det;
+            v_det = v_det + dt / tau_det * (v_seen - v_det);
+            det_target = kdet * (v_det - det_last) / dt;
+            det_rate = det_rate + dt / tau_pull * (det_target - det_rate);
+            if (det_rate > slew_det)
+                det_rate = slew_det;
+            if (det_rate < -slew_det)
+                det_rate = -slew_det;
         end else begin
-            v_input = 0.0;
+            v_seen = 0.0;
             v_det = 0.0;
-            pull = 0.0;
+            det_rate = 0.0;
         end
 
         // amplifier output
         if (en) begin
             x = x + dt * (two_pi * fx * (ax * error + x_center - x)
-                          + slew_cc * tanh(kcc * slope / slew_cc) - pull);
+                          + slew_cc * tanh(kcc * slope / slew_cc) + det_rate);
 
             // slew boost, 15 mV at fb, so start-up is not paced by the small tail
             if (error > 0.03)

@@ -92,9 +92,26 @@ test pass_fit {the EKV curve through four points is found again} -body {
         [near [dict get $fit is] 3e-4 0.05]
 } -result {1 1 1}
 
+# one pole
+
+test one_pole_ramp {a ramp through one pole lags by its time constant} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 100} {incr index} {
+        lappend times [expr {$index * 10e-9}]
+        lappend values [expr {$index * 10e-9 * 1e3}]
+    }
+    set output [one_pole $times $values 100e-9]
+    set expected [expr {1e3 * (1e-6 - 100e-9 * (1.0 - exp(-10.0)))}]
+    list [near [lindex $output end] $expected 1e-6] [near [lindex $output 10] \
+        [expr {1e3 * (100e-9 - 100e-9 * (1.0 - exp(-1.0)))}] 1e-6]
+} -result {1 1}
+
 # detector fit, on a ramp made from known parameters
 
-proc detector_table {rt tau s0 scale kcc lag} {
+# The stage's output is gain times the fall of vs through one pole, and x moves by kcc
+# times the rate of vs plus kdet times the rate of the stage's view, lagged.
+proc detector_table {gain tau kdet kcc lag {sign -1.0}} {
     set slope 49.5e3
     set step 0.5e-9
     set times {}
@@ -102,48 +119,87 @@ proc detector_table {rt tau s0 scale kcc lag} {
     set x {}
     set gate {}
     set level 3.0
+    set view 0.0
     set pull 0.0
     for {set index 0} {$index <= 1600} {incr index} {
         set time [expr {199.9e-6 + $index * $step}]
-        set ramp [expr {max(0.0, min($time - 200e-6, 400e-9))}]
-        set swing [expr {$ramp > 0.0 ? $rt * $slope * (1.0 - (1.0 + $ramp / $tau) * exp(-$ramp / $tau)) : 0.0}]
-        set falling [expr {$ramp > 0.0 && $ramp < 400e-9}]
+        set elapsed [expr {$time - 200e-6}]
+        set ramp [expr {max(0.0, min($elapsed, 400e-9))}]
+        set falling [expr {$elapsed > 0.0 && $elapsed < 400e-9}]
+        set drop [expr {-$slope * $ramp}]
         lappend times $time
-        lappend vs [expr {1.2 - $slope * $ramp}]
-        lappend gate [expr {0.6 + $swing}]
+        lappend vs [expr {1.2 + $drop}]
+        lappend gate [expr {0.45 + $sign * $gain * $view}]
         lappend x $level
-        set pull [expr {$pull + $step / $lag * ($s0 * (exp($swing / $scale) - 1.0) - $pull)}]
-        set rate [expr {-$kcc * $slope * $falling - $pull}]
+        set view_rate [expr {($drop - $view) / $tau}]
+        set pull [expr {$pull + $step / $lag * ($kdet * $view_rate - $pull)}]
+        set rate [expr {-$kcc * $slope * $falling + $pull}]
         set level [expr {$level + $rate * $step}]
+        set view [expr {$view + $view_rate * $step}]
     }
     dict create time $times v(vsense) $vs v(xdut.xcore.x) $x v(xdut.xcore.xspike_spike_gate) $gate
 }
 
-test detector_fit {swing per slope, time constant, lag and exponential pull are found again} -body {
-    set fit [fit_detector [detector_table 2.9e-6 50e-9 1.8e5 0.047 0.5 80e-9] \
-        xdut.xcore.xspike_spike_gate 200e-6 400e-9 49.5e3 {0.0 0.0}]
-    list [near [dict get $fit rt_det] 2.9e-6 0.02] [near [dict get $fit tau_det] 50e-9 0.05] \
-        [near [dict get $fit s0_det] 1.8e5 0.15] [near [dict get $fit vs_det] 0.047 0.05] \
-        [near [dict get $fit kcc] 0.5 0.15] [dict get $fit tau_pull]
-} -result {1 1 1 1 1 80e-9}
+proc detector_fit_of {table} {
+    fit_detector $table xdut.xcore.xspike_spike_gate 200e-6 400e-9 49.5e3 {0.0 0.0}
+}
 
-test detector_doubled {twice the pull is read as twice the s0, not as a smaller vs} -body {
-    set fit [fit_detector [detector_table 2.9e-6 50e-9 3.6e5 0.047 0.0 80e-9] \
-        xdut.xcore.xspike_spike_gate 200e-6 400e-9 49.5e3 {0.0 0.0}]
-    list [near [dict get $fit s0_det] 3.6e5 0.15] [near [dict get $fit vs_det] 0.047 0.05]
+test detector_fit {gain, pole, linear pull, lag and Cc share are found again} -body {
+    set fit [detector_fit_of [detector_table 17.0 70e-9 35.0 5.0 130e-9]]
+    list [near [dict get $fit gain_det] 17.0 0.02] [near [dict get $fit tau_det] 70e-9 0.05] \
+        [near [dict get $fit kdet] 35.0 0.1] [near [dict get $fit kcc] 5.0 0.1] \
+        [dict get $fit tau_pull] [near [dict get $fit gate_rest] 0.45 1e-6]
+} -result {1 1 1 1 130e-9 1}
+
+test detector_doubled {twice the pull is read as twice kdet, with the gain unchanged} -body {
+    set fit [detector_fit_of [detector_table 17.0 70e-9 70.0 0.0 80e-9]]
+    list [near [dict get $fit kdet] 70.0 0.1] [near [dict get $fit gain_det] 17.0 0.02]
 } -result {1 1}
 
-test detector_flat {a gate that hardly moves leaves the pull out and keeps the Cc share} -body {
-    set fit [fit_detector [detector_table 0.1e-6 50e-9 0.0 0.047 0.5 80e-9] \
-        xdut.xcore.xspike_spike_gate 200e-6 400e-9 49.5e3 {0.0 0.0}]
-    list [dict get $fit s0_det] [near [dict get $fit kcc] 0.5 0.05]
+test detector_peak {the fastest pull is the detector's own, not the Cc share} -body {
+    set fit [detector_fit_of [detector_table 17.0 70e-9 35.0 5.0 80e-9]]
+    near [dict get $fit pull_peak] [expr {35.0 * 49.5e3}] 0.1
+} -result 1
+
+test detector_sign {an output that follows vs instead of inverting it fails} -body {
+    detector_fit_of [detector_table 17.0 70e-9 35.0 0.5 130e-9 1.0]
+} -returnCodes error -match glob -result {*follows vs instead of inverting*}
+
+test detector_pull_sign {an x that rises while vs falls has no pull to fit and fails} -body {
+    detector_fit_of [detector_table 17.0 70e-9 -35.0 0.0 130e-9]
+} -returnCodes error -match glob -result {*no linear pull fits*}
+
+test detector_flat {an output that hardly moves leaves the detector out and keeps the Cc share} -body {
+    set fit [detector_fit_of [detector_table 0.2 70e-9 0.0 0.5 80e-9]]
+    list [dict get $fit kdet] [near [dict get $fit kcc] 0.5 0.05]
 } -result {0.0 1}
 
-test detector_missing {a ramp without the detector's gate fails} -body {
-    set table [detector_table 2.9e-6 50e-9 1.8e5 0.047 0.5 80e-9]
-    fit_detector [dict remove $table v(xdut.xcore.xspike_spike_gate)] \
-        xdut.xcore.xspike_spike_gate 200e-6 400e-9 49.5e3 {0.0 0.0}
+test detector_missing {a ramp without the detector's output fails} -body {
+    set table [detector_table 17.0 70e-9 35.0 0.5 130e-9]
+    detector_fit_of [dict remove $table v(xdut.xcore.xspike_spike_gate)]
 } -returnCodes error -match glob -result {*expected one column*}
+
+test detector_short {a ramp that ends before the fit's window fails} -body {
+    set table [detector_table 17.0 70e-9 35.0 0.5 130e-9]
+    dict for {name values} $table {
+        dict set table $name [lrange $values 0 1000]
+    }
+    detector_fit_of $table
+} -returnCodes error -match glob -result {*outside the waveform*}
+
+# least squares
+
+test least_squares_exact {three known coefficients are found again} -body {
+    lmap value [least_squares {{1 0 0 2} {0 1 0 3} {0 0 1 4} {1 1 1 9}}] {format %.6f $value}
+} -result {2.000000 3.000000 4.000000 0.000000}
+
+test least_squares_held {a coefficient that comes out negative is held at 0} -body {
+    lmap value [least_squares {{1 0 -2} {0 1 3} {1 1 1}}] {format %.3f $value}
+} -result {0.000 2.000 6.000}
+
+test least_squares_undecided {columns that can't be told apart give nothing} -body {
+    least_squares {{1 1 2} {2 2 4}}
+} -result {}
 
 # summary, a skipped test counts as failed
 

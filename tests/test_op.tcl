@@ -22,7 +22,7 @@ set rows [read_rows [read_text [file join $cases rows.log]] $devices]
 
 test devices-found {every transistor below ldo_core, with its block's path} -body {
     set devices
-} -result {{xea.xminp sg13_hv_pmos} {xea.xmib sg13_hv_nmos} {xspike.xmspike sg13_hv_nmos} {xbuf.xm1 sg13_hv_pmos}}
+} -result {{xea.xminp sg13_hv_pmos} {xea.xmib sg13_hv_nmos} {xspike.xmtia sg13_hv_nmos} {xbuf.xm1 sg13_hv_pmos}}
 
 test devices-no-core {a netlist without ldo_core fails} -body {
     core_devices [lrange [logical_lines [file join $cases core.spice]] 0 10]

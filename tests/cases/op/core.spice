@@ -4,8 +4,8 @@ XMinp x inp vss vss sg13_hv_pmos w=40u l=2u ng=4
 XMib inp inp vss vss sg13_hv_nmos w=2u l=4u ng=1
 Rload x vdd 1meg
 .ends
-.subckt ldo_spike vdd vss casc
-XMspike casc casc vss vss sg13_hv_nmos w=10u l=4u ng=1
+.subckt ldo_spike vdd vss spike_gate
+XMtia spike_gate spike_gate vss vss sg13_hv_nmos w=12u l=1u ng=1
 .ends
 .subckt ldo_buf vdd x gate
 XM1 gate x vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4
