@@ -32,6 +32,9 @@ XMlbn lbias ibias vss vss sg13_hv_nmos w=2u l=4u ng=1
 XMlbp lbias lbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1
 XMlref limit lbias vdd vdd sg13_hv_pmos w=40u l=4u ng=4
 xclimit limit vss cparasitic c=50f
+* With the wire load alone the limit loop rang at about 1.7 MHz into a short, from 0 to
+* 147 mA, and averaged 62 mA at tt. 2 pF makes limit the loop's slow node.
+Xclc limit vss cap_cmim w=36u l=36u
 
 * disabled pull-down
 XMinvp enable_b en_h vdd vdd sg13_hv_pmos w=1u l=0.6u ng=1   ; long L, sees the whole rail

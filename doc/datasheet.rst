@@ -240,9 +240,10 @@ vout     real out   output voltage, V
 
 The error amplifier is one pole of gain ax and corner fx on the error at vout, plus the
 fast paths on the slope of vout: Cc as a gain kcc that saturates at slew_cc, and the
-detector, whose gate follows the slope through two poles of tau_det (rt_det volts per
-volt per second) and whose sink pulls the amplifier output down by s0_det times
-exp(v/vs_det), up to slew_det. The pass current is an EKV curve of the gate (is_pass,
+detector. The detector's output follows the change of vout through one pole (tau_det),
+clipped where the stage would reach a rail and returning slowly (tau_restore) as its
+pseudo-resistor does, and pulls the amplifier output by kdet times its rate through a lag
+(tau_pull), up to slew_det. It is held through the soft start, as the cell holds it. The pass current is an EKV curve of the gate (is_pass,
 vt_pass, slope_pass), so its transconductance follows the load, and what is left over
 charges 1 uF through its ESR. ax, fx and kcc are fitted at 50 uA and at full load in
 each range (50 mA high, 5 mA low) and interpolated in the log of the pass current
@@ -322,16 +323,15 @@ rating, and this must be confirmed with the foundry.
 The devices fall into three groups.
 
 - Logic on the vdd rail: the level shifters' latches and output stages (every
-  ``xls`` device), the inverters and switches on en_h, hi_h1 and hi_h0 in the core
-  (``x107``, ``x59``, ``x194``, ``x157``, ``x25``, ``x32``, ``x160``, ``x172``,
-  ``x124``, ``x81``, ``x146``, and ``x51``, ``x174`` on the detector's release
-  node), in ldo_pass (``xminvn``, ``xminvp``, ``xmpull``) and in ldo_sink (``xminvn``,
-  ``xminvp``, ``xmoff``, ``xmrreset``). They switch rail to rail, so their gate or
-  drain sees 3.6 V, but they carry current only while they switch.
+  ``xls`` device), the inverters and switches on en_h, hi_h1 and hi_h0 in the core, in
+  ldo_pass (``xminvn``, ``xminvp``, ``xmpull``) and in ldo_sink (``xminvn``, ``xminvp``,
+  ``xmoff``, ``xmrreset``). They switch rail to rail, so their gate or drain sees 3.6 V,
+  but they carry current only while they switch. The core's devices go by the
+  extracted netlist's numbers in the table below.
 - Analog nodes parked at a rail while regulating: the fast-attack comparator of the
-  tracking (``x66``, ``x11``, 3.48 V, its output at ground), the soft-start device
-  beside the vref side of the pair (``x9``, 3.46 V gate-drain, with the ramp capacitor
-  charged to the rail), the current-limit comparator (``xpass.xmlo``, 3.51 V, its output
+  tracking (3.48 V, its output at ground), the soft-start device
+  beside the vref side of the pair (3.46 V gate-drain, with the ramp capacitor charged
+  to the rail), the current-limit comparator (``xpass.xmlo``, 3.51 V, its output
   idle at ground) and the ramp reset of ldo_sink (``xsink.xmrreset``, 3.60 V, off). Each
   of these nodes rests at its rail by design while the output is regulated.
 - Devices that see the rail only while disabled (every other device in the table, whose
@@ -347,9 +347,10 @@ If it does not, the logic on the vdd rail must run from a clamped internal rail 
 or less, and the disabled pass device needs a second hv PMOS in series (a cascode
 biased from the rail), which takes part of the dropout headroom at 50 mA.
 
-A transient excess is not in this list. For a few hundred microseconds after en falls,
-the detector's input is pulled to about -0.46 V through Cf as vout falls, which puts
-3.76 V on two core devices and 3.36 V on the pass device's sense finger at tt (design
-notes, Devices beyond the voltage ratings). No row judges it yet.
+A transient excess is not in this list. With the first detector, for a few hundred
+microseconds after en falls, the detector's input was pulled to about -0.46 V through Cf
+as vout fell, which put 3.76 V on two core devices and 3.36 V on the pass device's sense
+finger at tt (design notes, Devices beyond the voltage ratings). The present detector has
+the same Cf on the same kind of input and was not rerun for it, and no row judges it yet.
 
 .. include:: soa_table.rst

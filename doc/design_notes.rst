@@ -1210,6 +1210,28 @@ from 47.3 to 0.07 mA, at 1428.9 us) and 5.09 mV in the low range (step 86, 0.16 
 3.15 mA). Both are model figures at tt, with the model's own limits: it knows no
 mismatch, and at light load it is only as good as its fit there.
 
+**The model after the detector's redesign.** The exponential sink of the first
+detector is gone, and fitted to the new stage the old form gave 17.3 % at tt. The model
+now takes the detector as a linear share of the fast path: its output follows the change
+of vout through one pole, clipped where the stage would reach a rail and returning slowly
+through its pseudo-resistor, and pulls x by kdet times its rate through a lag, up to a
+slew limit. The ramp on vsense gives the stage's gain (16.3 to 17.6), kdet (33 to 46) and
+the lag (100 to 200 ns), and attributes nothing to Cc, so slew_cc sits at its floor. The
+pull stays linear on the ramp, so its limit cannot be fitted and is set at 1.5 times the
+fastest pull seen. On the cells of commit 52f63ae (scratch runs of the model bench, drawn
+core) the error was 0.5 % at tt and 2.5 % at ff_hot, and on commit 1804cea 3.4 % at
+ff_hot, model 30.22 mV against the transistors' 31.55. The loop fit now misses the
+crossover by 27 to 45 % at 50 uA, where the model's fast path is about 3 dB too strong
+below 50 kHz. Splitting the detector into a flat Cd share and a Cn share that fades
+fixed that (0.6 %) but raised the step error at tt to 24 %, so it was not kept.
+``make model-train`` on commit 4d5c0ef gives 39.17 mV in the high range, at step 0: the
+model overshoots to 1.245 V at the end of its soft start, where the detector is held and
+no Cc share is left at light load, and comes back slowly at 50 uA. The low range gives
+5.14 mV (step 49) and ``make model-range`` 8.12 mV (change 0, 254 us after start, likely
+the same start-up tail, not checked). The planted fault is the same slip on the new
+stage (Cf's plate on vdd), and tran_hi at ff_hot on a patched copy gives 92.4 and
+91.1 mV.
+
 Devices beyond the voltage ratings
 ----------------------------------
 

@@ -50,16 +50,18 @@ proc need {path} {
 }
 
 # The deck is run again in its run folder, with only the plotted nodes saved and its
-# measurements dropped, since they may read vectors that are no longer saved.
+# measurements dropped, since they may read vectors that are no longer saved. Its own
+# control section (the step benches' ringing figures) goes with them.
 proc waveform {folder run nodes} {
     set channel [open [need [file join $run run.sp]] r]
     set deck [read $channel]
     close $channel
-    if {[regexp -nocase -line {^\s*\.control} $deck]} {
-        fail "[file join $run run.sp] has a .control section of its own"
+    regsub -all -nocase {\n\s*\.control\s*\n.*?\n\s*\.endc\s*(?=\n)} $deck "" deck
+    if {[regexp -nocase -line {^\s*\.(control|endc)} $deck]} {
+        fail "[file join $run run.sp] has a .control section without its end"
     }
     regsub {\n\.end\s*$} $deck "" deck
-    regsub -all -nocase -line {^\s*\.meas.*(\n\+.*)*$} $deck "" deck
+    regsub -all -nocase -line {^\s*\.(meas|csparam).*(\n\+.*)*$} $deck "" deck
 
     set vectors [lmap node $nodes {format v(%s) $node}]
     append deck "\n.save [join $vectors]\n.control\nset num_threads=1\nrun\nset wr_singlescale\n" \
