@@ -25,7 +25,9 @@ iload vout 0 pwl(0 0 30u 0 31u 50u)
 .save v(vout) v(xdut.fb) v(vref) @n.xdut.xsink.xmsink.nsg13_hv_nmos[ids]
 
 * read 500 us after start-up, once the light-load level left by the soft-start has settled
-.tran 20n 600u 0 5u
+* The step limit is 1 us: with 5 us one mismatch sample at ss_cold stopped on a time step
+* too small at ibias 156 us after start.
+.tran 20n 600u 0 1u
 .meas tran fb_error_mv avg par('(v(xdut.fb) - v(vref))*1000') from=500u to=600u
 .meas tran sink_a avg @n.xdut.xsink.xmsink.nsg13_hv_nmos[ids] from=500u to=600u
 .meas tran sink_ua param='sink_a*1e6'

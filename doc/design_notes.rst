@@ -1400,3 +1400,22 @@ attempts: the tail's filter capacitor cut from 4 pF to 0.15 pF gave 0.06 at tt b
 tran_hi run at ff_cold stopped on a time step too small at ibias; 1.35 pF gave 0.17 at tt
 and 0.75 at ff_cold; the first detector with its 80u/8u sinks gave 0.52 at ff_cold on
 the schematic. None was taken, and ring_hi stays listed.
+
+**The current limit rang into a short.** The limit loop (the limit sense finger, its
+divider and the 10 uA comparison on limit, which pulls x up) had only the wire load on
+limit, and into a short it rang at about 1.7 MHz between 0 and 147 mA. The short bench
+reads the mean, which was 85 to 102 mA with the first detector but 62.3 mA at tt and
+61.3 mA at ff_cold on the drawn core with the new one, and 57.6 to 59.6 mA at three
+crossings (ss_3v6_cold, ff_wcs_cold, sf_cold), under the 60 mA row. 2 pF of cmim on limit
+in ldo_pass makes it the loop's slow node: 81.7 to 102.4 mA at the five corners and 82.9
+to 84.7 mA at those three crossings (scratch runs of commit 36f5e7b), with an
+inrush of at most 135.2 mA (1 pF gave 66.7 mA at ff_cold).
+
+**The 200-sample run after the redesign.** ``make mc200 JOBS=3`` on commit 1804cea
+(extracted core; its cells are those of the landing but for the 2 pF on limit, which
+carries no current in regulation) put none of the 1000 static values outside 1.176 to
+1.224 V, 1.1882 to 1.2099 V. The output sigma of the five points is 2.19, 3.79, 3.38,
+3.88 and 2.64 mV, against 2.27, 3.61, 3.19, 3.70 and 2.89 mV in the budget, so every
+point is under the 4.5 mV target. At the two 50 uA points most windows have not settled
+(137 and 175 of 200 above 0.1 mV per 100 us, up to 3.1), so their figures hold some drift
+as well as offset.

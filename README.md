@@ -100,60 +100,67 @@ Every transistor figure below is from the extracted core: Magic's netlist of the
 ldo_core (layout/core.py) with the schematics of ldo_pass (with its wiring estimate),
 ldo_fb, ldo_sink and ldo_ls, over the five corners of the specification (tt; ss at -40
 and 125 C and 3.0 V; ff at -40 and 125 C and 3.6 V). They come from `bash .ci/run` on a
-clean clone of commit 657b996 with an empty HOME. signoff's own table calls these rows
+clean clone of commit CI_COMMIT with an empty HOME. signoff's own table calls these rows
 "on the schematic", because the four blocks around the core have no layout. The
 datasheet (doc/datasheet.rst) gives min, typ and max of every row from the same run.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| High range undershoot, 0.5 to 50 mA | 40 mV | 14.1 to 15.9 mV | 33.3 mV | ff_hot, 5 mOhm | met |
-| High range overshoot | 40 mV | 16.2 to 17.0 mV | 23.3 mV | ss_hot, 5 mOhm | met |
-| Low range undershoot, 50 uA to 5 mA | 30 mV | 7.5 mV | 22.7 mV | ff_hot, 50 mOhm | met |
-| Low range overshoot | 30 mV | 5.5 mV | 12.4 mV | ff_hot, 5 mOhm | met |
-| High range phase margin | 45 deg | 62.8 deg | 51.4 deg | ss_cold, 50 mA, 5 mOhm | met |
-| Low range phase margin | 45 deg | 66.4 deg | 63.5 deg | ff_cold, 50 uA, 5 mOhm | met |
-| Buffer local loop phase margin | 45 deg | 70.2 deg | 69.2 deg | ff_cold, 50 mA | met |
-| Supply rejection, 100 kHz, 50 mA | 26 dB | 46.4 dB | 41.4 dB | ss_hot | met |
-| High range quiescent current | 200 uA | 43.9 uA | | tt | met |
-| Low range quiescent current | 40 uA | 31.7 uA | | tt | met |
-| Static output, line, load, corners | 1.2 V, 2 % | 1.1997 to 1.2002 V | 1.2164 V | ff_hot, 3.6 V | met |
-| Static output, 30 mismatch samples | 1.2 V, 2 % | 1.1735 to 1.2423 V | 12 of 150 outside | tt | unmet, listed |
-| Regulates after power-up, 5 mA, with ldo_ctrl | 1.2 V, 2 % | 1.2000 V | 1.1999 V | ff_hot | met |
-| Model undershoot against the transistors | 20 % | 5.5 % | 11.4 % | ff_hot | met (model) |
+| High range undershoot, 0.5 to 50 mA | 40 mV | 22.8 to 24.1 mV | 31.1 mV | ff_hot, 5 mOhm | met |
+| High range overshoot | 40 mV | 11.9 to 12.4 mV | 15.8 mV | ff_hot, 5 mOhm | met |
+| Low range undershoot, 50 uA to 5 mA | 30 mV | 9.6 mV | 12.2 mV | ff_hot, 5 mOhm | met |
+| Low range overshoot | 30 mV | 5.3 mV | 7.1 mV | ss_hot, 5 mOhm | met |
+| High range phase margin | 45 deg | 54.3 deg | 48.8 deg | ff_hot, 50 uA, 5 mOhm | met |
+| Low range phase margin | 45 deg | 59.7 deg | 53.2 deg | ff_hot, 50 uA, 5 mOhm | met |
+| Buffer local loop phase margin | 45 deg | 71.1 deg | 69.5 deg | ff_cold, 50 mA | met |
+| Supply rejection, 100 kHz, 50 mA | 26 dB | 42.7 dB | 40.9 dB | ff_hot | met |
+| High range quiescent current | 200 uA | 46.4 uA | | tt | met |
+| Low range quiescent current | 40 uA | 34.6 uA | | tt | met |
+| Static output, line, load, corners | 1.2 V, 2 % | 1.1992 to 1.2000 V | 1.1985 V | ss_hot, 3.0 V | met |
+| Static output, 30 mismatch samples | 1.2 V, 2 % | 1.1914 to 1.2069 V | none outside | tt | met |
+| Regulates after power-up, 5 mA, with ldo_ctrl | 1.2 V, 2 % | 1.1999 V | 1.1998 V | ff_hot | met |
+| Model undershoot against the transistors | 20 % | 7.9 % | 8.4 % | ss_hot | met (model) |
 | Logic testbench, failed checks | 0 | 0 | | Icarus | met |
 | Outputs unknown after reset | 0 | 0 | | Icarus | met |
 | Setup slack, slow and fast, 5 % derate | 0 ns | | 79.1 ns | slow | met (flow) |
 | Hold slack, slow and fast, 5 % derate | 0 ns | | 0.12 ns | fast | met (flow) |
 | Violations after detailed routing | 0 | 0 | | | met (flow) |
-| Range change under 5 mA, with ldo_ctrl (stretch) | 30 mV | 4.2 mV | 4.83 mV | ff_hot | met |
+| Range change under 5 mA, with ldo_ctrl (stretch) | 30 mV | | 3.36 mV | ff_hot | met |
 
 The step figures are the worst deviation either way after each edge, from the level
 settled before it, and every static, step and quiescent window prints the slope of vout.
-The slopes stay under 0.1 mV per 100 us except on the low range 50 uA level (2.15 in dc
-at ff_hot, 3.6 V, and up to 0.89 at ss_hot and 0.68 at tt; 0.57 before the low range
-step at ff_hot), where the output comes down to the light-load level through the load
-alone, so those two slope rows are listed. Outside CI, `make mc200` ran dc at tt over
-200 mismatch samples on the extracted core (commit ece6e7d, whose circuit is that of
-657b996): 52 of 1000 static values fall outside, 1.1586 to 1.2423 V, all on the two
-50 uA points. `make crossings` on the same commit met every row at all ten crossings
-(design notes, Crossings); it has not been rerun with the controller in func.
+The project's own rows beside them: the loop gain at 50 uA is 98.1 dB at worst in the
+high range and 95.6 dB in the low range (60 dB), and the swing after the first peak of a
+low range edge is at most 0.06 of it. Four are missed and listed. After the 50 to 0.5 mA
+release the output sags below its level by up to 1.07 times its overshoot (ff_cold),
+which is the integrator's windup while 0.5 mA discharges the overshoot (ring_hi). The
+slopes stay under 0.1 mV per 100 us except where the output is still returning from a
+light-load edge: up to 2.21 on the low range 50 uA point 250 us after the 5 mA release
+(ff_hot, 3.0 V), 0.19 before the high range step at ss_hot and 0.55 in the high range
+quiescent window at tt. 2 ms after the release the output holds 1.1997 to 1.2004 V at
+every corner (hold_lo, below). Outside CI, `make mc200` ran dc at tt over 200 mismatch
+samples on the extracted core (commit 1804cea, whose cells differ from CI_COMMIT only by
+2 pF on the current limit's node): none of the 1000 static values falls outside, 1.1882
+to 1.2099 V, with 2.2 to 3.9 mV of output sigma at the five points against the 4.5 mV
+target. `make crossings` on the same cells met every row at all ten crossings (design notes,
+Crossings).
 
 The design review's cases in signoff/review.toml, from the same run: the detector's x
-rises at least 260 mV (ss_hot), the restart and vcore-return peaks stay at 1.2001 V, the
-output is within 0.80 mV of its level 200 us after start-up and within 0.0076 mV after
-the high range release, the inrush is at most 129.1 mA and a short draws 85.5 to
-102.4 mA. Four rows are missed and listed: the recovery after the low range release at
-ff_hot (6.31 mV against 3 mV), the output sink's current at the settled 50 uA point on
-one mismatch sample at ff_cold (4.05 uA against 0.5 uA, from that sample's offset), the
-phase margin with the tail's tracking held at its 0.5 mA value under 50 mA (29.2 degrees
-at ss_cold) and with every tracking node held at its 50 mA value under 0.5 mA (31.4
-degrees at ff_hot). The SOA count (stretch) now reads converged states at every corner:
-no device is above 3.3 V at tt or the ss corners, and 120 and 144 devices see up to the
-3.6 V rail at ff_cold and ff_hot. The datasheet lists each with its voltage.
+rises at least 288 mV (ss_hot), the restart and vcore-return peaks stay at 1.2011 V, the
+output is within 2.42 mV of its level 200 us after start-up, 0.032 mV after the high
+range release and 1.82 mV after the low range release, it holds 1.1997 V at worst 2 ms
+after the low range release at 50 uA (hold_lo), the inrush is at most 135.2 mA and a
+short draws 81.7 to 102.4 mA. The output sink's current at the settled 50 uA point, read
+from the regulator's own sink over 30 samples at ss_cold and ff_cold, SINK_TEXT Two rows
+are missed and listed: the phase margin with the tail's tracking held at its 0.5 mA value
+under 50 mA (18.8 degrees at ss_hot) and with every tracking node held at its 50 mA value
+under 0.5 mA (40.0 degrees at ff_cold). The SOA count (stretch) reads converged states at
+every corner: no device is above 3.3 V at tt or the ss corners, and 117 and 141 devices see
+up to the 3.6 V rail at ff_cold and ff_hot. The datasheet lists each with its voltage.
 
 The drawn core alone (signoff/core.toml, same run) is clean in DRC and LVS, and its gain
-from fb to the pass gate is 75.7 dB at tt and 75.2 dB at worst (ff_hot) against 60 dB.
-It measures 104,260 um2, with 92 NMOS and 99 PMOS fingers:
+from fb to the pass gate is 85.8 dB at worst (tt), up to 95.8 dB, against 60 dB.
+It measures 180,440 um2, with 107 NMOS and 99 PMOS fingers:
 
 ![The drawn core](doc/plots/core_layout.png)
 
