@@ -4,8 +4,8 @@ Caspike: 1.2 V, 50 mA low-dropout regulator for IHP SG13G2
 Caspike regulates a 3.0 to 3.6 V rail down to 1.2 V for up to 50 mA, over -40 to 125 C,
 with a 1 uF ceramic output capacitor. It is meant for analog loads (a sigma-delta ADC,
 sensor bias) that sit beside switching logic, and it holds its output within 40 mV through
-a 50 mA load step in 100 ns while drawing 44 uA of quiescent current at light load in the
-high range and 32 uA in the low range (tt).
+a 50 mA load step in 100 ns while drawing 46 uA of quiescent current at light load in the
+high range and 35 uA in the low range (tt).
 
 A slow voltage loop sets the DC accuracy: a folded-cascode error amplifier with a PMOS
 input pair, a PMOS super source follower and an sg13_hv PMOS pass device, closed through an
@@ -98,7 +98,7 @@ Controller clock                         10                           MHz
 Electrical characteristics
 --------------------------
 
-The table below is generated from the figures of the CI run of commit 657b996 (``bash
+The table below is generated from the figures of the CI run of commit d6de0da (``bash
 .ci/run`` on a clean clone with an empty HOME). Min and max are taken over
 the five corners of the specification: tt (3.3 V, 27 C), ss at -40 and 125 C with 3.0 V,
 and ff at -40 and 125 C with 3.6 V, each with the kit's resistor and capacitor corners.
@@ -113,23 +113,23 @@ each corner, the logic rows from Icarus and the flow rows from the flow's own re
 
 Some rows are not met yet, and signoff/pending lists each with its figure:
 
-- The static output over mismatch (vout_static_mc) falls outside 1.176 to 1.224 V on
-  some samples at the 50 uA points, where the detector's standing sinks set most of the
-  offset.
-- At 50 uA in the low range at ff_hot the output comes down from a range change or a
-  release through the load alone, so its slope (settled_dc, settled_step_lo) and the
-  recovery 200 us after the 5 mA release (recover_lo) are out of their windows.
+- After a light-load edge the output returns to its level through the load alone, so
+  the slope of some windows is above 0.1 mV per 100 us (settled_dc 250 us after the
+  5 mA to 50 uA release, settled_step_hi before the high range step at ss_hot,
+  settled_iq in the high range window at tt), although the level is within 0.5 mV of
+  1.2 V there and holds within 1.1997 to 1.2004 V 2 ms later.
+- After the 50 to 0.5 mA release the output sags below its level by up to 1.07 times
+  its overshoot at ff_cold (ring_hi), the amplifier's windup while the overshoot
+  discharges.
 - The loop's phase margin with the load tracking held at its old value for the first
   microseconds after a large load edge (pm_held_rise, pm_held_fall_tail) is under
   45 degrees at some corners.
-- The output sink's settled current (sink_settled) is out of its bound on the one
-  mismatch sample with the largest offset.
 
 Typical characteristics
 -----------------------
 
 The curves are drawn by ``make datasheet`` (scripts/datasheet.tcl) from ``signoff sim``
-runs on the extracted core, made on the sources of commit 657b996, whose circuit is
+runs on the extracted core, made on the sources of commit d6de0da, whose circuit is
 that of the CI run. The model curve uses the model bench's fit at tt.
 
 .. figure:: plots/load_step_high.png
@@ -213,7 +213,7 @@ the order and spacing of every leg, range_done and ready, the synchroniser laten
 the model's output through every range change.
 
 The flow (scripts/flow.tcl) synthesises 127 cells, 29 of them flops, and places and routes
-them in a 140 um square die with a 100 um core. In the CI run of commit 657b996 it meets
+them in a 140 um square die with a 100 um core. In the CI run of commit d6de0da it meets
 setup with 79.1 ns of slack at the slow corner and hold with 0.12 ns at the fast corner,
 with the 5 % derate, and detailed routing leaves no violation.
 
@@ -266,23 +266,26 @@ values override the model's defaults, which are the tt fit::
     ldo_model #(.ax_hi_full(1280.7), .fx_hi_full(1778.3), ...) regulator (...);
 
 The model's undershoot against the transistors on the high range step, from the model
-bench in the CI run of commit 657b996 (model against the extracted core):
+bench in the CI run of commit d6de0da (model against the extracted core):
 
 =========  ================  =====================  ==========
 Corner     Model, mV         Transistors, mV        Error
 =========  ================  =====================  ==========
-tt         16.63 / 14.88     15.86 / 14.11          5.5 %
-ss_cold    11.90 / 10.34     10.95 / 9.55           8.7 %
-ss_hot     22.49 / 20.79     22.72 / 21.19          1.9 %
-ff_cold    15.01 / 13.72     14.07 / 12.83          6.9 %
-ff_hot     30.29 / 28.92     33.32 / 32.64          11.4 %
+tt         22.47 / 20.97     24.08 / 22.77          7.9 %
+ss_cold    19.42 / 17.96     20.50 / 19.22          6.5 %
+ss_hot     28.55 / 26.96     30.85 / 29.44          8.4 %
+ff_cold    20.09 / 18.79     20.29 / 19.09          1.5 %
+ff_hot     30.22 / 28.77     31.10 / 29.79          3.4 %
 =========  ================  =====================  ==========
 
 The two figures of each cell are at 5 and 50 mOhm of ESR, and the error is the worse of
 the two. On 200 load steps of seeded random size and spacing in each range (``make
-model-train``, seed 7, on commit 657b996) its worst deviation from 1.2 V is 26.33 mV in
-the high range and 5.09 mV in the low range, and on 20 range changes under random loads
-up to 5 mA (``make model-range``, seed 11) it is 4.05 mV. These are model figures at tt.
+model-train``, seed 7, on commit 4d5c0ef) its worst deviation from 1.2 V is 39.17 mV in
+the high range and 5.14 mV in the low range, and on 20 range changes under random loads
+up to 5 mA (``make model-range``, seed 11) it is 8.12 mV. The high range figure is the
+model's own overshoot at the end of its soft start (step 0, 1.245 V), where it holds the
+detector and has no Cc share left at light load, not a load step. These are model
+figures at tt.
 The model knows no mismatch, and at 50 uA it is only as good as its fit there. A rerun
 gives the same figures.
 

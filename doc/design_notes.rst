@@ -975,6 +975,109 @@ crossing with no such vector, because the schematic names that net
 layout key as signoff/ldo.toml does, and ``make crossings`` draws the core first, so the
 run is on the extracted core.
 
+**The crossings after the clamp and detector redesign.** ``signoff sim
+signoff/sweeps/crossings.toml func detector short ls_cross hold_lo -j 7`` (the
+``make crossings`` command, at seven runs) on the cells of commit d6de0da, extracted core,
+with func running ldo_ctrl through d_cosim, met every row at all ten crossings. The
+hold_lo bench (the low range at 50 uA, 2 ms after a 5 mA release) is now part of the run.
+A first run on commit 1804cea, before the 2 pF on the current limit's node, missed the
+short row at three crossings (57.6 to 59.6 mA, a ring of the limit loop, above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - vout (V)
+     - x before (V)
+     - x rise (mV)
+     - Short (mA)
+     - Flips
+     - Shifters (uA)
+     - Held 50 uA (V)
+   * - ss_3v6_cold
+     - 1.2000
+     - 0.96
+     - 1908.4
+     - 83.1
+     - 3
+     - 0.144
+     - 1.2000
+   * - ss_3v6_hot
+     - 1.1998
+     - 2.26
+     - 290.8
+     - 92.8
+     - 3
+     - 0.086
+     - 1.1998
+   * - ff_3v0_cold
+     - 1.2000
+     - 0.69
+     - 1616.8
+     - 84.4
+     - 3
+     - 0.113
+     - 1.2000
+   * - ff_3v0_hot
+     - 1.1999
+     - 1.62
+     - 1041.8
+     - 91.0
+     - 3
+     - 0.068
+     - 1.1997
+   * - sf_cold
+     - 1.2000
+     - 1.24
+     - 1738.8
+     - 84.7
+     - 3
+     - 0.161
+     - 1.2000
+   * - sf_hot
+     - 1.1998
+     - 1.74
+     - 302.1
+     - 98.2
+     - 3
+     - 0.065
+     - 1.1997
+   * - fs_cold
+     - 1.2000
+     - 0.42
+     - 1739.3
+     - 97.8
+     - 3
+     - 0.100
+     - 1.2000
+   * - fs_hot
+     - 1.1998
+     - 2.22
+     - 361.6
+     - 87.0
+     - 3
+     - 0.090
+     - 1.1998
+   * - ss_bcs_hot
+     - 1.1999
+     - 1.49
+     - 765.2
+     - 102.5
+     - 3
+     - 0.057
+     - 1.1998
+   * - ff_wcs_cold
+     - 1.2000
+     - 1.33
+     - 1768.0
+     - 82.9
+     - 3
+     - 0.166
+     - 1.2000
+
+The detector's smallest rise is now 290.8 mV (ss_3v6_hot), the short draws 82.9 to
+102.5 mA and the output held at 50 uA stays within 1.1997 to 1.2000 V.
+
 CI time
 -------
 
@@ -1400,6 +1503,14 @@ attempts: the tail's filter capacitor cut from 4 pF to 0.15 pF gave 0.06 at tt b
 tran_hi run at ff_cold stopped on a time step too small at ibias; 1.35 pF gave 0.17 at tt
 and 0.75 at ff_cold; the first detector with its 80u/8u sinks gave 0.52 at ff_cold on
 the schematic. None was taken, and ring_hi stays listed.
+
+**Step margin at the hot corners.** The design target of at most 30 mV on every step row
+at every corner is missed by a little. In the CI run of commit 7d5bddf (extracted core)
+the high range undershoot is 31.1 mV at ff_hot and 30.8 mV at ss_hot (5 mOhm), against
+33.3 mV at ff_hot with the first detector, and the low range rows are at most 12.2 mV.
+The drawn core reads 5 to 7 mV above the schematic on this step (24.0 mV at ff_hot on
+the schematic), and a larger Cd, which would lower it, took the 50 mA margin (Cd 1.35 pF:
+42.9 degrees at tt on the schematic). No further attempt was made.
 
 **The current limit rang into a short.** The limit loop (the limit sense finger, its
 divider and the 10 uA comparison on limit, which pulls x up) had only the wire load on

@@ -230,7 +230,10 @@ finding is below with its fix and the run that covers it. Runs named ``ldo``, ``
        does its drain fall and let the clamp pull x down. In regulation the clamp's gate
        sits above x and its well is on vdd, so it does not load x. A bench holds the low
        range at 50 uA for 2 ms after the release, and rows hold the loop gain at 50 uA to
-       60 dB in both ranges.
+       60 dB in both ranges. In the CI run of commit d6de0da (extracted core) the output
+       holds 1.1997 to 1.2004 V there, the loop gain at 50 uA is at least 98.1 dB (high
+       range) and 95.6 dB (low range), recover_lo is 1.82 mV at worst, and make
+       crossings met hold_lo at all ten crossings.
      - ``review`` hold_lo at every corner; ``ldo`` gain_hi_light, gain_lo_light;
        ``review`` recover_hi, recover_lo; ``make crossings`` (hold_lo)
    * - R25
@@ -246,7 +249,9 @@ finding is below with its fix and the run that covers it. Runs named ``ldo``, ``
        balance sink is gone. The tracked folding sinks are 120u/12u (the W/L of the
        first cut, nine times its area). make budget gives 2.3 to 3.7 mV. sink_leak
        reads the drain current of the regulator's own sink from the kit model's
-       instance.
+       instance. In the CI run of commit d6de0da no value of the 30 samples at tt falls
+       outside (1.1914 to 1.2069 V), and make mc200 on commit 1804cea puts none of
+       1000 outside, with 2.2 to 3.9 mV of output sigma at the five points.
      - ``ldo`` vout_static_mc; ``make budget``; ``make mc200`` (design notes);
        ``review`` sink_settled
    * - R26
@@ -255,12 +260,19 @@ finding is below with its fix and the run that covers it. Runs named ``ldo``, ``
        and the sink's exponential.
      - moderate
      - The new detector's gain is a capacitor ratio. Design target, not a locked row:
-       every step row at most 30 mV at every corner on the drawn core.
+       every step row at most 30 mV at every corner on the drawn core. Not reached: the
+       high range undershoot is 31.1 mV at ff_hot and 29.4 to 30.8 mV at ss_hot in the
+       CI run of commit d6de0da (the low range at most 12.2 mV), so the margin to the
+       specification's 40 mV is 8.9 mV.
      - ``ldo`` undershoot_hi, overshoot_hi, undershoot_lo, overshoot_lo
    * - R27
      - Ringing after a load edge is shown by no row.
      - minor
      - tran_hi and tran_lo print, after each edge, the largest swing past the settled
        level that follows the first peak, over that peak (tests/test_measures.tcl), and
-       a row holds it to 0.3.
+       a row holds it to 0.3. The low range meets it (0.06 at worst). After the high
+       range release the output sags by up to 1.07 times its overshoot at ff_cold, the
+       integrator's windup over the 30 us the overshoot takes to discharge at 0.5 mA;
+       three attempts are in the design notes and ring_hi is listed in
+       signoff/pending.
      - ``ldo`` ring_hi, ring_lo

@@ -100,7 +100,8 @@ Every transistor figure below is from the extracted core: Magic's netlist of the
 ldo_core (layout/core.py) with the schematics of ldo_pass (with its wiring estimate),
 ldo_fb, ldo_sink and ldo_ls, over the five corners of the specification (tt; ss at -40
 and 125 C and 3.0 V; ff at -40 and 125 C and 3.6 V). They come from `bash .ci/run` on a
-clean clone of commit CI_COMMIT with an empty HOME. signoff's own table calls these rows
+clean clone of commit d6de0da with an empty HOME (its ldo figures equal those of
+the run of commit 7d5bddf byte for byte). signoff's own table calls these rows
 "on the schematic", because the four blocks around the core have no layout. The
 datasheet (doc/datasheet.rst) gives min, typ and max of every row from the same run.
 
@@ -139,7 +140,7 @@ light-load edge: up to 2.21 on the low range 50 uA point 250 us after the 5 mA r
 (ff_hot, 3.0 V), 0.19 before the high range step at ss_hot and 0.55 in the high range
 quiescent window at tt. 2 ms after the release the output holds 1.1997 to 1.2004 V at
 every corner (hold_lo, below). Outside CI, `make mc200` ran dc at tt over 200 mismatch
-samples on the extracted core (commit 1804cea, whose cells differ from CI_COMMIT only by
+samples on the extracted core (commit 1804cea, whose cells differ from d6de0da only by
 2 pF on the current limit's node): none of the 1000 static values falls outside, 1.1882
 to 1.2099 V, with 2.2 to 3.9 mV of output sigma at the five points against the 4.5 mV
 target. `make crossings` on the same cells met every row at all ten crossings (design notes,
@@ -151,7 +152,8 @@ output is within 2.42 mV of its level 200 us after start-up, 0.032 mV after the 
 range release and 1.82 mV after the low range release, it holds 1.1997 V at worst 2 ms
 after the low range release at 50 uA (hold_lo), the inrush is at most 135.2 mA and a
 short draws 81.7 to 102.4 mA. The output sink's current at the settled 50 uA point, read
-from the regulator's own sink over 30 samples at ss_cold and ff_cold, SINK_TEXT Two rows
+from the regulator's own sink over 30 samples at ss_cold and ff_cold, is at most
+0.094 pA. Two rows
 are missed and listed: the phase margin with the tail's tracking held at its 0.5 mA value
 under 50 mA (18.8 degrees at ss_hot) and with every tracking node held at its 50 mA value
 under 0.5 mA (40.0 degrees at ff_cold). The SOA count (stretch) reads converged states at
@@ -165,7 +167,7 @@ It measures 180,440 um2, with 107 NMOS and 99 PMOS fingers:
 ![The drawn core](doc/plots/core_layout.png)
 
 The high range load step at tt and ff_hot, from `make datasheet` on the sources of
-commit 657b996 (extracted core):
+commit d6de0da (extracted core):
 
 ![High range load step](doc/plots/load_step_high.png)
 
@@ -204,19 +206,17 @@ make test        # the measurement tests, as CI runs them
 `bash .ci/run` installs the packages, runs `make test`, draws the core (`make core`),
 compiles ldo_ctrl for d_cosim (`make ctrl`), runs `signoff run` on every configuration in
 signoff/ (ldo and review side by side, the short ones beside them) and prints
-signoff/pending. On a fresh clone of commit 70f7080 with HOME=$(mktemp -d), on 8 cores,
-it took 1676 s after the package install, within the 1800 s aim: ldo took 1666 s with
-six runs at a time and review 1575 s with three. Commit e56c043, with the same decks
-and the same split, took 1862 s, so the time varies by about 10 % from run to run. The
-figures of both runs equal those of commit 657b996 byte for byte, which had ldo on five
-runs and review on four and took 2409 s, as review then waited idle for the last 13
-minutes. The controller's clock is the largest new cost. Every 10 MHz period costs ngspice about 25 time points of the
-whole circuit, so func and range take about 330 and 290 s a corner against 30 to 40 s
-before, although the clock runs only in bursts around the controller's changes (design
-notes, Range controller). The model bench takes about 210 s a corner, the flow 117 s and
-the three planted faults of ldo 198 to 292 s. Every run ended with SIGNOFF PASS for core,
-core_rules (our own LU.b and wide-metal spacing count on the drawn core, 0) and ls_cross,
-and SIGNOFF OPEN for ldo and review, with every failed row on the pending list.
+signoff/pending. On a fresh clone of commit d6de0da with HOME=$(mktemp -d), on 8 cores,
+it took 1965 s after the package install, over the 1800 s aim by 9 %: ldo took 1954 s
+with six runs at a time and review 1940 s with three. The run of commit 7d5bddf took
+1864 s; commit 70f7080, before the new benches (hold_lo, the sink read from the
+regulator itself at a 1 us step limit), took 1676 s, and run-to-run variation was about
+10 % then. The controller's clock is the largest single cost. Every 10 MHz period costs
+ngspice about 25 time points of the whole circuit, so func and range take about 330 and
+290 s a corner, although the clock runs only in bursts around the controller's changes
+(design notes, Range controller). The model bench takes about 210 to 330 s a corner and
+the flow 117 s. Every run ended with SIGNOFF PASS for core, core_rules (our own LU.b and
+wide-metal spacing count on the drawn core, 0) and ls_cross, and SIGNOFF OPEN for ldo and review, with every failed row on the pending list.
 
 The other targets run outside CI:
 
