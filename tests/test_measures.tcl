@@ -217,6 +217,42 @@ test blank-no-node {a deck without the switch gate gives no figure} -body {
     dict exists [dict get $run figures] blank_v
 } -result {0}
 
+# start-up against ready and the load's edge
+
+proc start_check {deck ready_vout ramp margin undershoot} {
+    set run [run_ngspice $deck]
+    list [dict get $run code] [within [figure $run ready_vout_v] $ready_vout 1e-4] \
+        [within [figure $run ready_ramp_v] $ramp 1e-3] \
+        [within [figure $run release_margin_us] $margin 0.01] \
+        [within [figure $run start_undershoot_mv] $undershoot 0.05]
+}
+
+test start-known {vout and the ramp as ready rises, ready 39.08 us after the blanking opens, a 30 mV dip} -body {
+    start_check start_known.sp 1.19 1.0 [expr {100.005 - (60.0 + 3.0 / 3.25)}] 30.0
+} -result {0 1 1 1 1}
+
+test start-unequal {a rise after the load edge larger than the dip is the figure} -body {
+    start_check start_unequal.sp 1.19 1.0 [expr {100.005 - (60.0 + 3.0 / 3.25)}] 25.0
+} -result {0 1 1 1 1}
+
+test start-late {blanking that opens after ready gives a negative margin, and a dip before the load edge is outside the window} -body {
+    start_check start_late.sp 1.19 1.0 [expr {100.005 - (130.0 + 3.0 / 3.25)}] 30.0
+} -result {0 1 1 1 1}
+
+test start-no-blank {a deck without the switch gate gives no margin} -body {
+    set run [run_ngspice start_no_blank.sp]
+    list [dict exists [dict get $run figures] release_margin_us] \
+        [dict exists [dict get $run figures] start_undershoot_mv] \
+        [regexp -line {^Error: .*margin} [dict get $run text]]
+} -result {0 1 1}
+
+test start-no-vout {a deck without vout gives no step or ready figure} -body {
+    set run [run_ngspice start_no_vout.sp]
+    set figures [dict get $run figures]
+    list [dict exists $figures ready_vout_v] [dict exists $figures start_undershoot_mv] \
+        [regexp -line {^Error: measure\s+load_low} [dict get $run text]]
+} -result {0 0 1}
+
 # recovery
 
 test recover-known {6 mV above a flat level at the check time} -body {
