@@ -112,6 +112,37 @@ proc window_average {times values from to} {
     expr {$area / ($to - $from)}
 }
 
+# first time after from at which values pass level, rising or falling, by interpolation
+proc crossing {times values level direction from} {
+    set previous_time {}
+    foreach time $times value $values {
+        if {$previous_time ne "" && $time > $from} {
+            if {($direction eq "rise" && $previous < $level && $value >= $level)
+                    || ($direction eq "fall" && $previous > $level && $value <= $level)} {
+                return [expr {$previous_time
+                    + ($level - $previous) * ($time - $previous_time) / ($value - $previous)}]
+            }
+        }
+        set previous_time $time
+        set previous $value
+    }
+    fail "no $direction through $level after $from"
+}
+
+# Soft-start of the cell: the ramp's level where the detector's switch gate falls through
+# 0.3 V, and the mean rate from enable to there, so that the model's detector is released
+# as long after enable as the cell's
+proc fit_ramp {times en ramp blank} {
+    set t_en [crossing $times $en [expr {0.5 * [tcl::mathfunc::max {*}$en]}] rise [lindex $times 0]]
+    set t_release [crossing $times $blank 0.3 fall $t_en]
+    set release [value_at $times $ramp $t_release]
+    if {$release <= 0.0} {
+        fail "the ramp is at $release V when the detector is released"
+    }
+    dict create ramp_rate [expr {$release / ($t_release - $t_en)}] ramp_release $release \
+        release_after [expr {$t_release - $t_en}]
+}
+
 # Undershoot in mV as the step benches read it: the worst deviation either way after the
 # edge, from the level settled over the 10 us before it
 proc undershoot_mv {times values edge stop} {
@@ -205,14 +236,15 @@ proc loop_case {folder deck load header netlist} {
     return $result
 }
 
-proc spike_node {netlist} {
+# a net of the detector by its extracted name, or by its schematic one
+proc detector_node {netlist name} {
     set channel [open $netlist r]
     set text [read $channel]
     close $channel
-    if {[regexp {\mxspike_spike_gate\M} $text]} {
-        return xdut.xcore.xspike_spike_gate
+    if {[regexp "\\mxspike_$name\\M" $text]} {
+        return xdut.xcore.xspike_$name
     }
-    return xdut.xcore.xspike.spike_gate
+    return xdut.xcore.xspike.$name
 }
 
 # fits
@@ -687,10 +719,12 @@ proc main {} {
 
     # detector ramp with the loop broken
     set start [clock milliseconds]
-    set spike [spike_node $netlist]
+    set spike [detector_node $netlist spike_gate]
+    set blank [detector_node $netlist blank]
     set detector_folder [file join $folder detector]
     file mkdir $detector_folder
-    set saves [list v(vsense) v(xdut.xcore.x) v($spike) v(xdut.gate) v(vout)]
+    set saves [list v(vsense) v(xdut.xcore.x) v($spike) v(xdut.gate) v(vout) v(en) v(xdut.ramp) \
+        v($blank)]
     simulate $detector_folder detector [plain_deck [file join $benches model_detector.sp] \
         $header $netlist {} [control $saves detector.txt]]
     set ramp [read_columns [file join $detector_folder detector.txt]]
@@ -700,6 +734,12 @@ proc main {} {
     set rest_vout [value_at [column $ramp {^time$}] [column $ramp {^v\(vout\)$|^vout$}] $t_break]
     puts [format "detector run: x %.4f V, gate %.4f V at 0.5 mA (%.1f s)" $rest_x $rest_gate \
         [seconds_since $start]]
+    set times [column $ramp {^time$}]
+    set soft_start [fit_ramp $times [column $ramp {^v\(en\)$|^en$}] \
+        [column $ramp {xdut\.ramp\)?$}] [column $ramp {blank\)?$}]]
+    puts [format "soft start: detector released at %.3f V of ramp, %.2f us after enable, %.4g V/s" \
+        [dict get $soft_start ramp_release] [expr {[dict get $soft_start release_after] * 1e6}] \
+        [dict get $soft_start ramp_rate]]
 
     # pass device and buffer
     set points [list [list [expr {$vdd - $rest_gate}] [expr {0.5e-3 + $rest_vout / 600e3}]]]
@@ -713,7 +753,8 @@ proc main {} {
     set parameters [dict create is_pass [dict get $pass is] vt_pass [dict get $pass vt] \
         slope_pass [dict get $pass slope] \
         v_buffer [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}] \
-        tau_buffer 10e-9 x_center $rest_x esr 0.005]
+        tau_buffer 10e-9 x_center $rest_x esr 0.005 \
+        ramp_rate [dict get $soft_start ramp_rate] ramp_release [dict get $soft_start ramp_release]]
     puts [format "pass fit: is %.4g A, vt %.4f V, 2nUt %.4f V, rms error %.1f %%" \
         [dict get $pass is] [dict get $pass vt] [dict get $pass slope] [dict get $pass rms_pct]]
 

@@ -11,21 +11,21 @@
 // ESL. The defaults are the model bench's fit at tt.
 module ldo_model #(
     // pass device, EKV fit of the gate to the current
-    parameter real is_pass = 0.0002907,  // A
-    parameter real vt_pass = 0.57,       // V
-    parameter real slope_pass = 0.07035, // V, 2 n Ut
+    parameter real is_pass = 0.0003031,  // A
+    parameter real vt_pass = 0.5725,     // V
+    parameter real slope_pass = 0.07139, // V, 2 n Ut
     parameter real v_buffer = 0.6185,    // V, gate above x
     parameter real x_center = 2.021,     // V, x at zero error
     parameter real tau_buffer = 1e-08,   // s
 
     // voltage loop, each range at light load (50 uA) and at full load, log-interpolated
-    parameter real ax_hi_light = 7799.0,
-    parameter real ax_hi_full = 2.600e+04,
-    parameter real fx_hi_light = 33.5,   // Hz
-    parameter real fx_hi_full = 1.0,
-    parameter real ax_lo_light = 5693.0,
-    parameter real ax_lo_full = 6.988e+05,
-    parameter real fx_lo_light = 37.58,
+    parameter real ax_hi_light = 8172.0,
+    parameter real ax_hi_full = 2559.0,
+    parameter real fx_hi_light = 26.61,  // Hz
+    parameter real fx_hi_full = 1884.0,
+    parameter real ax_lo_light = 5915.0,
+    parameter real ax_lo_full = 7.216e+05,
+    parameter real fx_lo_light = 29.85,
     parameter real fx_lo_full = 1.0,
     parameter real full_hi = 50e-3,      // A
     parameter real full_lo = 5e-3,
@@ -36,23 +36,24 @@ module ldo_model #(
     parameter real slew_cc = 4950.0,     // V/s, most that the Cc path moves x
 
     // detector path
-    parameter real kdet = 40.1,          // V/V, x per vout through Cd and Cn
-    parameter real tau_det = 7.322e-08,  // s, the stage's pole
+    parameter real kdet = 39.02,         // V/V, x per vout through Cd and Cn
+    parameter real tau_det = 7.525e-08,  // s, the stage's pole
     parameter real tau_pull = 1.3e-07,   // s, from the stage's output to x
-    parameter real slew_det = 2.687e+06, // V/s, 1.5 times its fastest on the bench's ramp
-    parameter real range_rise = 0.02668, // V at vout, until the stage's output reaches vss
-    parameter real range_fall = 0.1675,  // V at vout, until it reaches vdd
+    parameter real slew_det = 2.608e+06, // V/s, 1.5 times its fastest on the bench's ramp
+    parameter real range_rise = 0.03413, // V at vout, until the stage's output reaches vss
+    parameter real range_fall = 0.1598,  // V at vout, until it reaches vdd
     parameter real tau_restore = 0.001,  // s, the pseudo-resistor's return, not fitted
     parameter real x_floor = 0.25,       // V
     parameter real slew_boost = 0.3e6,   // V/s at x beyond 30 mV of error, not fitted
 
     // range change and quiescent current
     parameter real kick_range = 0.18,    // V at x, set to the range change of 4.3 mV at tt
-    parameter real iq_hi = 4.685e-05,    // A
-    parameter real iq_lo = 3.464e-05,
+    parameter real iq_hi = 4.684e-05,    // A
+    parameter real iq_lo = 3.463e-05,
 
     // soft-start, output network
-    parameter real ramp_rate = 9.0e3,    // V/s at vref
+    parameter real ramp_rate = 1.731e4,  // V/s, mean from enable to the detector's release
+    parameter real ramp_release = 1.007, // V of ramp where the detector is released
     parameter real c_out = 1e-6,
     parameter real esr = 5e-3,
     parameter real esl = 0.5e-9,
@@ -126,12 +127,12 @@ module ldo_model #(
     always #1 begin
         real target, error, slope, share, ax, fx, kcc, det_last, det_target, i_prev, vsg;
 
-        // soft-start, vref is reached about 65 us after enable
+        // soft-start, the loop follows the lower of the ramp and vref
         if (en)
-            v_ramp = (v_ramp + ramp_rate * dt < vref) ? v_ramp + ramp_rate * dt : vref;
+            v_ramp = (v_ramp + ramp_rate * dt < vdd) ? v_ramp + ramp_rate * dt : vdd;
         else
             v_ramp = 0.0;
-        target = 2.0 * v_ramp;
+        target = 2.0 * (v_ramp < vref ? v_ramp : vref);
 
         error = vout - target;
         slope = (vout - vs_last) / dt;
@@ -149,11 +150,11 @@ module ldo_model #(
             kcc = kcc_lo_light + (kcc_lo_full - kcc_lo_light) * share;
         end
 
-        // detector, held through the soft start as the cell's blanking holds it
+        // detector, held until the ramp reaches ramp_release, as the cell's blanking holds it
         // The stage sees the change of vout, clipped where its output reaches a rail, and
         // the pseudo-resistor returns it to rest far slower than any load edge. The limit
         // on its rate comes from a fall of vout and is used on a rise too.
-        if (en && v_ramp >= vref) begin
+        if (en && v_ramp >= ramp_release) begin
             v_seen = v_seen + slope * dt - dt / tau_restore * v_seen;
             if (v_seen > range_rise)
                 v_seen = range_rise;

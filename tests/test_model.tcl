@@ -187,6 +187,60 @@ test detector_short {a ramp that ends before the fit's window fails} -body {
     detector_fit_of $table
 } -returnCodes error -match glob -result {*outside the waveform*}
 
+# soft start
+
+# en rises at 30 us, the ramp climbs 20 mV/us from 33 us, and the switch gate falls
+# from 3.3 V to 0 between fall and fall + 1 us
+proc ramp_table {fall {blank_rises 0}} {
+    set times {}
+    set en {}
+    set ramp {}
+    set blank {}
+    for {set step 0} {$step <= 2000} {incr step} {
+        set time [expr {$step * 0.1e-6}]
+        lappend times $time
+        lappend en [expr {$time < 30e-6 ? 0.0 : ($time < 30.1e-6 ? ($time - 30e-6) / 0.1e-6 * 1.2 : 1.2)}]
+        lappend ramp [expr {$time < 33e-6 ? 0.0 : ($time - 33e-6) * 20e3}]
+        set open [expr {$time < $fall ? 0.0 : ($time < $fall + 1e-6 ? ($time - $fall) / 1e-6 : 1.0)}]
+        lappend blank [expr {3.3 * ($blank_rises ? $open : 1.0 - $open)}]
+    }
+    list $times $en $ramp $blank
+}
+
+test ramp_known {the ramp's level at the release and the mean rate from enable} -body {
+    set fit [fit_ramp {*}[ramp_table 83e-6]]
+    set release_time [expr {83e-6 + 3.0 / 3.3 * 1e-6}]
+    set release [expr {($release_time - 33e-6) * 20e3}]
+    set after [expr {$release_time - 30.05e-6}]
+    list [near [dict get $fit ramp_release] $release 1e-3] [near [dict get $fit release_after] $after 1e-3] \
+        [near [dict get $fit ramp_rate] [expr {$release / $after}] 1e-3]
+} -result {1 1 1}
+
+test ramp_later {a release 40 us later reads 0.8 V more of ramp, 40 us further from enable} -body {
+    set early [fit_ramp {*}[ramp_table 83e-6]]
+    set late [fit_ramp {*}[ramp_table 123e-6]]
+    list [near [dict get $late ramp_release] [expr {[dict get $early ramp_release] + 0.8}] 1e-3] \
+        [near [dict get $late release_after] [expr {[dict get $early release_after] + 40e-6}] 1e-3]
+} -result {1 1}
+
+test ramp_rising_gate {a switch gate that rises instead of falling gives no release} -body {
+    fit_ramp {*}[ramp_table 83e-6 1]
+} -returnCodes error -match glob -result {*no fall through 0.3*}
+
+test ramp_never_released {a switch gate that stays high gives no release} -body {
+    fit_ramp {*}[ramp_table 300e-6]
+} -returnCodes error -match glob -result {*no fall through 0.3*}
+
+test ramp_no_enable {an enable that never rises fails} -body {
+    lassign [ramp_table 83e-6] times en ramp blank
+    fit_ramp $times [lrepeat [llength $times] 0.0] $ramp $blank
+} -returnCodes error -match glob -result {*no rise*}
+
+test ramp_flat {a ramp still at 0 V at the release fails} -body {
+    lassign [ramp_table 83e-6] times en ramp blank
+    fit_ramp $times $en [lrepeat [llength $times] 0.0] $blank
+} -returnCodes error -match glob -result {*ramp is at 0.0 V*}
+
 # least squares
 
 test least_squares_exact {three known coefficients are found again} -body {
