@@ -68,7 +68,7 @@ XMinn casc inn tail tail sg13_hv_pmos w=40u l=2u ng=4
 
 * soft-start, in parallel with the vref side
 * The lower of ramp and vref takes that side's share, so the output follows the ramp
-* from enable and charges 1 uF with about 18 mA. Once the ramp has passed vref by a
+* from enable and charges 1 uF with about 35 mA. Once the ramp has passed vref by a
 * few hundred mV the device is off and adds no offset.
 XMsoft casc ramp tail tail sg13_hv_pmos w=40u l=2u ng=4
 

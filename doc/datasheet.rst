@@ -74,7 +74,7 @@ range_req   input      high range request, asynchronous, two flops of synchronis
 en          output     to the regulator's en
 hi[1:0]     output     to the regulator's hi1, hi0
 range_done  output     high while the high range is complete, falls as a change down starts
-ready       output     high once the output is up after enable
+ready       output     high START_CYCLES after enable, once the output is up
 ==========  =========  ==================================================================
 
 Operating conditions
@@ -129,8 +129,10 @@ Typical characteristics
 -----------------------
 
 The curves are drawn by ``make datasheet`` (scripts/datasheet.tcl) from ``signoff sim``
-runs on the extracted core, made on the sources of commit d6de0da, whose circuit is
-that of the CI run. The model curve uses the model bench's fit at tt.
+runs on the extracted core. The start-up, range change and model curves were made on
+the cells of commit b0809e6, the others on those of commit d6de0da, which differ only in
+ldo_sink's soft-start ramp and the bias diode beside it. The model curve uses the model
+bench's fit at tt.
 
 .. figure:: plots/load_step_high.png
 
@@ -166,9 +168,11 @@ that of the CI run. The model curve uses the model bench's fit at tt.
 
 .. figure:: plots/start_up.png
 
-   Start-up at tt under 5 mA, high range, with ldo_ctrl in the loop: the controller
-   asserts en 0.25 us after en_req, and the soft-start brings vout to 1.2 V in about
-   65 us. The load comes on at the first clock edge with range_done high.
+   Start-up at tt with ldo_ctrl in the loop, 0.5 mA from the start, 5 mOhm, extracted
+   core (func). The controller asserts en 0.25 us after en_req, the soft-start brings
+   vout within 2 % of 1.2 V 38.6 us after en, the detector is released at 58.2 us, and
+   ready rises at 100 us. At the first clock edge with range_done high the load steps to
+   50 mA in 100 ns and vout dips 23.4 mV. At 250 us the load falls to 5 mA.
 
 .. figure:: plots/range_change.png
 
@@ -200,7 +204,7 @@ a low en_req drop every output at once.
 Parameter     Default  Meaning
 ============  =======  =====================================================
 GAP_CYCLES    10       cycles between the two range legs (1 us at 10 MHz)
-START_CYCLES  1000     cycles from en to ready (100 us, past the soft-start)
+START_CYCLES  1000     cycles from en to ready (100 us, at least 29 us after the detector's release)
 ============  =======  =====================================================
 
 A request reaches the outputs at the third clock edge after it. In the function benches
@@ -242,21 +246,26 @@ The error amplifier is one pole of gain ax and corner fx on the error at vout, p
 fast paths on the slope of vout: Cc as a gain kcc that saturates at slew_cc, and the
 detector. The detector's output follows the change of vout through one pole (tau_det),
 clipped where the stage would reach a rail and returning slowly (tau_restore) as its
-pseudo-resistor does, and pulls the amplifier output by kdet times its rate through a lag
-(tau_pull), up to slew_det. It is held through the soft start, as the cell holds it. The pass current is an EKV curve of the gate (is_pass,
-vt_pass, slope_pass), so its transconductance follows the load, and what is left over
-charges 1 uF through its ESR. ax, fx and kcc are fitted at 50 uA and at full load in
-each range (50 mA high, 5 mA low) and interpolated in the log of the pass current
-between. The model reports its quiescent current (iq_hi, iq_lo) at every range change.
+pseudo-resistor does, and pulls the amplifier output by kdet times its rate through a
+lag (tau_pull), up to slew_det. The soft-start ramp rises at ramp_rate from enable, the
+loop follows the lower of the ramp and vref, and the detector is held until the ramp
+reaches ramp_release, as the cell's blanking holds it. The pass current is an EKV curve
+of the gate (is_pass, vt_pass, slope_pass), so its transconductance follows the load,
+and what is left over charges 1 uF through its ESR. ax, fx and kcc are fitted at 50 uA
+and at full load in each range (50 mA high, 5 mA low) and interpolated in the log of the
+pass current between. The model reports its quiescent current (iq_hi, iq_lo) at every
+range change.
 
 The parameters come from the model bench (benches/model.tcl, bench model of
 signoff/ldo.toml), which runs at each corner on the extracted core: the loop gain,
 crossover and phase margin from a Tian probe at vsense at 50 uA and at full load in each
-range, the pass device's gate against its current and the quiescent current from the same
-settled runs, and the detector's response from a ramp on vsense with the loop held
-open. It fits the model, runs it in Icarus on the high range step of tran_hi at 5 and
-50 mOhm, runs the transistors on the same step, and prints the undershoot error. To refit
-at a corner::
+range, the pass device's gate against its current and the quiescent current from the
+same settled runs, and the detector's response from a ramp on vsense with the loop held
+open. The same run gives the soft-start ramp's level where the detector is released
+(ramp_release) and that level over the time from enable (ramp_rate), so the model's
+detector is released as long after enable as the cell's. It fits the model, runs it in
+Icarus on the high range step of tran_hi at 5 and 50 mOhm, runs the transistors on the
+same step, and prints the undershoot error. To refit at a corner::
 
     signoff sim signoff/ldo.toml model --corner ff_hot --out build/model_fit
 
@@ -280,12 +289,10 @@ ff_hot     30.22 / 28.77     31.10 / 29.79          3.4 %
 
 The two figures of each cell are at 5 and 50 mOhm of ESR, and the error is the worse of
 the two. On 200 load steps of seeded random size and spacing in each range (``make
-model-train``, seed 7, on commit 4d5c0ef) its worst deviation from 1.2 V is 39.17 mV in
-the high range and 5.14 mV in the low range, and on 20 range changes under random loads
-up to 5 mA (``make model-range``, seed 11) it is 8.12 mV. The high range figure is the
-model's own overshoot at the end of its soft start (step 0, 1.245 V), where it holds the
-detector and has no Cc share left at light load, not a load step. These are model
-figures at tt.
+model-train``, seed 7, on commit b0809e6) its worst deviation from 1.2 V is 22.67 mV in
+the high range (a step from 0.09 to 47.3 mA) and 5.29 mV in the low range, and on 20
+range changes under random loads up to 5 mA (``make model-range``, seed 11) it is
+3.91 mV. These are model figures at tt.
 The model knows no mismatch, and at 50 uA it is only as good as its fit there. A rerun
 gives the same figures.
 
@@ -304,8 +311,17 @@ Integration notes
   resistance is inside the load step.
 - Apply a load above 5 mA only while range_done is high. The low range is for loads up
   to 5 mA.
-- The output reaches 1.2 V about 65 us after en at tt under 5 mA (the start-up curve
-  above, extracted core), and ready follows at 100 us, set by START_CYCLES.
+- The soft-start brings the output within 2 % of 1.2 V 33 to 45 us after en, and the
+  detector is released 52 to 64 us after en, when the ramp passes about 1 V (signoff sim
+  of func at the five corners on commit b0809e6, its decks rerun with the waveform
+  saved, extracted core), and 70.5 us after en at worst over the ten crossings of the
+  specification's ranges (ss_3v6_cold). ready follows at 100 us, set by START_CYCLES at
+  10 MHz, and a 0.5 to 50 mA step at the first clock edge with range_done high then dips
+  19.9 to 29.9 mV, as a step from a settled 0.5 mA does. ready counts clock cycles and
+  does not watch the output. With a shorter START_CYCLES or a faster clock it can come
+  before the release, and the step then dips further (60.2 to 77.0 mV when ready came 12
+  to 32 us before it). The ramp's current is a sixteenth of ibias, so a low ibias delays
+  the release in proportion.
 
 Devices beyond the voltage ratings
 ----------------------------------

@@ -1530,3 +1530,65 @@ carries no current in regulation) put none of the 1000 static values outside 1.1
 point is under the 4.5 mV target. At the two 50 uA points most windows have not settled
 (137 and 175 of 200 above 0.1 mV per 100 us, up to 3.1), so their figures hold some drift
 as well as offset.
+
+
+Start-up against the controller
+-------------------------------
+
+**ready came before the detector was released.** ldo_ctrl asserts ready, and range_done
+with it, START_CYCLES (1000, 100 us at 10 MHz) after en, and the datasheet lets a load
+above 5 mA follow at the next clock edge. The soft-start ramp came from a single
+0.5u/20u PMOS against the 4u/4u bias diode of ldo_sink, 27 to 31 nA over the corners
+into the 3.3 pF cmim and the gates on ramp, so at ready it had reached only 0.70 V
+(ss_hot) to 0.96 V (ff_cold). The detector's blanking opens near 1 V of ramp, which came
+112 to 132 us after en, and the soft-start device still shared the vref side of the
+input pair, so at ss_hot the output was 1.1755 V as ready rose. func now loads the
+output with 0.5 mA from the start and steps 49.5 mA more in 100 ns at the first clock
+edge with range_done high (5 mOhm). On the old cells that step dipped 60.2 to 77.0 mV
+(ff_hot), ready came 11.6 to 32.3 us before the release, and all four new start rows
+missed (``signoff sim`` of func at the five corners on commit 1e19b96, extracted core).
+The benches had passed because func applied only 5 mA at range_done and read the output
+at 380 to 400 us, the step benches step long after enable, and the model released its
+detector when its ramp reached vref, about 65 us after enable.
+
+The ramp's source is now four fingers of the bias diode in series. The diode, and the
+sink's tail beside it, are four 2u/8u fingers, and the stack gives a sixteenth of the
+diode's current: 63.3 nA to within 0.2 % at the five corners in a DC run, with 0.6 % of
+sigma over 60 mismatch draws at tt (1.1 % for the old device). Only the cmim's spread
+now moves the ramp, which runs at 15.7 to 19.2 mV/us. A longer START_CYCLES was not
+taken. Every clock period costs the simulator about 25 time points of the whole circuit
+(Range controller, above), so 1000 more cycles would have added an estimated 450 s to
+every run of func and range in CI, and the chip would have waited twice as long for
+ready.
+
+On commit b0809e6 (``signoff sim`` of func at the five corners, extracted core, and its
+decks rerun outside signoff with the waveform saved) the output is within 2 % of 1.2 V
+33 to 45 us after en, the detector is released 52 to 64 us after en at 0.92 to 1.07 V of
+ramp, and ready comes 36.0 us (ss_cold) to 48.2 us after the release, with the output at
+1.1992 to 1.2004 V and the ramp at 1.58 to 1.94 V. The step at range_done dips 19.9 to
+29.9 mV (ff_hot), as tran_hi's step from a settled 0.5 mA does. The faster ramp charges
+the output with about 35 mA at tt instead of 18 mA. The start-up rows of the review
+(``signoff sim`` of sequence, recover_start and detector at the five corners, same
+commit) stay met: the inrush into 50 uA is 98.3 to 140.9 mA (ff_cold, against 135.2 mA
+at worst before), the restart after an enable toggle under 5 mA peaks at 1.2113 V
+(ff_cold, against 1.2011 V), the vcore return at 1.2045 V, and the output is within 1.48
+mV of its level 200 us after start-up (2.42 mV before).
+
+At the ten crossings (``signoff sim`` of func, detector and short on the crossings
+configuration, commit b0809e6, extracted core) every row is met. ready comes 29.5 us
+after the release at worst (ss_3v6_cold, where the wcs cmim and the cold inverter
+threshold meet), the output is at 1.1992 to 1.2004 V as ready rises with the ramp at
+1.59 V or more, and the step at range_done dips 18.6 to 32.0 mV (ss_bcs_hot). The
+detector's x rises at least 650 mV and a short draws 82.1 to 102.5 mA. ls_cross (the
+shifters alone) and hold_lo (read 2 ms after a release) were not rerun.
+
+The model's ramp now runs on past vref, its loop follows the lower of ramp and vref, and
+its detector is released when the ramp reaches ramp_release. The model bench fits
+ramp_release (the ramp where the blanking switch's gate falls through 0.3 V) and
+ramp_rate (that level over the time from en) from the detector run it already makes, so
+the model's detector is released as long after en as the cell's: 1.007 V and 17.3 kV/s,
+58.2 us, at tt. The model's defaults are that tt fit, and the other parameters of the
+same fit replaced the defaults of commit 4d5c0ef. With them ``make logic`` gives 0
+failures, ``make model-train`` 22.67 mV in the high range (a load step, where the model's
+own overshoot at the end of its soft start had given 39.17 mV) and 5.29 mV in the low
+range, and ``make model-range`` 3.91 mV.

@@ -2,12 +2,14 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working
-cases through it by hand. A second review of the plan added R13 to R16. The first cut was
-then read and run at its corners, which gave R17 to R23. The plan's changes for them were
-reviewed once more (C1 to C5 in the plan's review), and those findings are folded into
-R17, R18, R19 and R21 as noted there. A review of the drawn core gave R24 to R27. Each
-finding is below with its fix and the run that covers it. Runs named ``ldo``, ``review`` and
-``ls_cross`` are the configurations in signoff/.
+cases through it by hand. A second review of the plan added R13 to R16. The first cut
+was then read and run at its corners, which gave R17 to R23. The plan's changes for them
+were reviewed once more (C1 to C5 in the plan's review), and those findings are folded
+into R17, R18, R19 and R21 as noted there. A review of the drawn core gave R24 to R27,
+and a start-up case with the controller R33. R28 to R32, findings of the plan's review
+of the built specification, are not taken up yet. Each finding is below with its fix and
+the run that covers it. Runs named ``ldo``, ``review`` and ``ls_cross`` are the
+configurations in signoff/.
 
 .. list-table::
    :header-rows: 1
@@ -276,3 +278,9 @@ finding is below with its fix and the run that covers it. Runs named ``ldo``, ``
        three attempts are in the design notes and ring_hi is listed in
        signoff/pending.
      - ``ldo`` ring_hi, ring_lo
+   * - R33
+     - ready (100 us) preceded the detector's release (112 to 132 us); a 50 mA step at
+       range_done dipped 60 to 77 mV.
+     - serious
+     - Ramp from four diode fingers in series, released 52 to 64 us after en.
+     - ``ldo`` start rows

@@ -215,13 +215,13 @@ plot $lines"
 proc start_up {png} {
     set folder [signoff_sim signoff/ldo.toml func tt {}]
     set run [run_folder $folder func function_tt tt ""]
-    set wave [waveform $folder $run {vout en xdut.gate}]
-    gnuplot $png "set title 'Start-up at tt, high range, 5 mA (extracted core)'
-set xrange \[0:200\]
+    set wave [waveform $folder $run {vout en ready xdut.gate}]
+    gnuplot $png "set title '[label {Start-up at tt with ldo_ctrl, 0.5 to 50 mA at range_done (extracted core)}]'
+set xrange \[0:300\]
 set xlabel 'time (us)'
 set ylabel 'voltage (V)'
-set key right center
-plot '$wave' using (\$1*1e6):2 with lines title 'vout', '' using (\$1*1e6):3 with lines title 'en', '' using (\$1*1e6):4 with lines title 'pass gate'"
+set key right bottom
+plot '$wave' using (\$1*1e6):2 with lines title 'vout', '' using (\$1*1e6):3 with lines title 'en', '' using (\$1*1e6):4 with lines title 'ready', '' using (\$1*1e6):5 with lines title 'pass gate'"
 }
 
 proc range_change {png} {

@@ -86,13 +86,15 @@ carries less than about 20 uA it lets a PMOS clamp pull x down, so x does not wi
 while the output is above its level. In regulation the clamp's gate sits above x. A
 second 1/1000 sense finger of the pass device is divided by 11 and compared
 with 10 uA from the bias, and past about 94 mA at tt it pulls x up, so the follower lifts
-the pass gate. At enable a 3.3 pF cmim in ldo_sink charges from about 29 nA (the ramp),
-and a device beside the vref side of the input pair, and one beside the boost pair, lets
-the lower of ramp and vref set the loop, so the output follows the ramp to 1.2 V in
-about 65 us instead of overshooting. The detector's feedback capacitor is shorted until
-the ramp passes an inverter's threshold, because the ramp's rise through Cf would
-otherwise drive the stage to its rail and leave the capacitor charged, and ibias is bypassed by a 2.4 pF cmim behind
-10 kOhm so that a range change does not kick the detector.
+the pass gate. At enable a 3.3 pF cmim in ldo_sink charges from 63 nA (the ramp), a
+sixteenth of the sink's bias taken by four of its diode's fingers in series, and a device
+beside the vref side of the input pair, and one beside the boost pair, lets the lower of
+ramp and vref set the loop, so the output follows the ramp to 1.2 V in about 40 us
+instead of overshooting. The detector's feedback capacitor is shorted until the ramp
+passes an inverter's threshold near 1 V, because the ramp's rise through Cf would
+otherwise drive the stage to its rail and leave the capacitor charged. That happens 52
+to 64 us after enable, well before ldo_ctrl asserts ready at 100 us. ibias is bypassed
+by a 2.4 pF cmim behind 10 kOhm so that a range change does not kick the detector.
 
 ## Results
 
