@@ -4,8 +4,8 @@ Caspike: 1.2 V, 50 mA low-dropout regulator for IHP SG13G2
 Caspike regulates a 3.0 to 3.6 V rail down to 1.2 V for up to 50 mA, over -40 to 125 C,
 with a 1 uF ceramic output capacitor. It is meant for analog loads (a sigma-delta ADC,
 sensor bias) that sit beside switching logic, and it holds its output within 40 mV through
-a 50 mA load step in 100 ns while drawing 46 uA of quiescent current at light load in the
-high range and 35 uA in the low range (tt).
+a 0.5 to 50 mA load step in 100 ns while drawing 46 uA of quiescent current at light load
+in the high range and 35 uA in the low range (tt).
 
 A slow voltage loop sets the DC accuracy: a folded-cascode error amplifier with a PMOS
 input pair, a PMOS super source follower and an sg13_hv PMOS pass device, closed through an
@@ -95,6 +95,13 @@ Load edge                                100 ns or slower
 Controller clock                         10                           MHz
 =======================================  ===========================  =========
 
+The load may take any value in its range, but the high range holds its output within
+40 mV through a 100 ns step only from 0.5 mA. A step to 50 mA from below 0.5 mA
+undershoots more than 40 mV at the hot corners: from a settled 50 uA, 2 ms after enable,
+with 5 mOhm, it dips 56.7 mV at ff_hot, 44.5 mV at ss_hot and 34.1 mV at tt (a copy of
+tran_hi with the lighter load, run outside CI on the cells of commit b0809e6, extracted
+core).
+
 Electrical characteristics
 --------------------------
 
@@ -158,8 +165,8 @@ bench's fit at tt.
 .. figure:: plots/supply_rejection.png
 
    Supply rejection at 50 mA in the high range at tt, from an AC run about the settled
-   operating point, extracted core. It gives 46.4 dB at 100 kHz, as the locked psr
-   bench does.
+   operating point, extracted core. The figure at 100 kHz that holds is the psr
+   bench's, in the table above.
 
 .. figure:: plots/ground_current.png
 
@@ -186,7 +193,7 @@ bench's fit at tt.
 
 .. figure:: plots/core_layout.png
 
-   The drawn core, 104,260 um2.
+   The drawn core, 830.76 by 217.2 um, 180,441 um2.
 
 Range controller
 ----------------

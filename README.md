@@ -164,7 +164,7 @@ up to the 3.6 V rail at ff_cold and ff_hot. The datasheet lists each with its vo
 
 The drawn core alone (signoff/core.toml, same run) is clean in DRC and LVS, and its gain
 from fb to the pass gate is 85.8 dB at worst (tt), up to 95.8 dB, against 60 dB.
-It measures 180,440 um2, with 107 NMOS and 99 PMOS fingers:
+It measures 830.76 by 217.2 um, 180,441 um2, with 107 NMOS and 99 PMOS fingers:
 
 ![The drawn core](doc/plots/core_layout.png)
 
