@@ -1592,3 +1592,24 @@ same fit replaced the defaults of commit 4d5c0ef. With them ``make logic`` gives
 failures, ``make model-train`` 22.67 mV in the high range (a load step, where the model's
 own overshoot at the end of its soft start had given 39.17 mV) and 5.29 mV in the low
 range, and ``make model-range`` 3.91 mV.
+
+**The model overshot at the end of its faster soft start.** The CI run of commit 0f40462
+(clean clone, empty HOME) failed model_undershoot at ff_cold: 97.3 %, 40.19 mV on the
+model against 20.37 mV on the transistors at 5 mOhm. With the ramp fitted there
+(19.3 kV/s) the model's start-up bursts ended in an overshoot to 1.348 V 33 us after
+enable, which only the 0.5 mA load discharged, so at the step it was still 32 mV high and
+falling. The transistors peak at 1.2033 V there (recover_start). The model now has the
+cell's output sink: nothing inside its window, 2 mA from 8 mV past a trip 40 mV above
+2 vref at vout, as a DC sweep of ldo_sink at tt gives (1.8 to 2.4 mA from 4 to 40 mV past
+its 20 mV trip at fb). With it the model is back under 1.24 V 80 us after enable and
+within 2 mV of its level 200 us after it, and the model bench at the five corners
+(``signoff sim``, same cells) gives 1.7 to 7.8 % and at most 29.2 mV (ff_hot) on the
+model. The model's start-up itself is not fitted, and it still overshoots where the
+transistors do not. ``make logic`` gives 0 failures, ``make model-train`` 22.67 and
+5.29 mV and ``make model-range`` 3.82 mV with the sink.
+
+In the same CI run settled_iq is met at tt (0.022 mV per 100 us in the high range window
+at 50 uA, against 0.549), since the soft start now ends about 60 us sooner. The first
+50 uA point of dc drifts more at ss_hot (1.19 mV per 100 us at 3.0 V, against 0.80),
+and settled_step_hi reads 0.262 at ss_hot (0.195 before); both stay listed with
+settled_dc and ring_hi.

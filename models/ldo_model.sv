@@ -7,8 +7,9 @@
 // to x, up to a limit on the rate at which it moves x, and only over the swing that its
 // output has between the rails. The
 // pass gate follows x through the buffer, the pass current is an EKV curve of the gate
-// (so its gm follows the load), and what is left over charges 1 uF through its ESR and
-// ESL. The defaults are the model bench's fit at tt.
+// (so its gm follows the load), and what is left over, less the output sink's current
+// above its window, charges 1 uF through its ESR and ESL. The defaults are the model
+// bench's fit at tt.
 module ldo_model #(
     // pass device, EKV fit of the gate to the current
     parameter real is_pass = 0.0003031,  // A
@@ -58,7 +59,10 @@ module ldo_model #(
     parameter real esr = 5e-3,
     parameter real esl = 0.5e-9,
     parameter real r_divider = 600e3,
-    parameter real r_pull = 1e3          // Ohm, pull-down while disabled
+    parameter real r_pull = 1e3,         // Ohm, pull-down while disabled
+    parameter real v_sink = 0.04,        // V above 2 vref at vout where the sink trips
+    parameter real span_sink = 0.008,    // V past the trip to its full current
+    parameter real i_sink = 2e-3         // A, the sink's full current, not fitted
 ) (
     input  real        vdd,     // V
     input  real        vref,    // V, 0.6 nominal
@@ -125,7 +129,7 @@ module ldo_model #(
     always @(en) iq = en ? (range_high ? iq_hi : iq_lo) : 0.0;
 
     always #1 begin
-        real target, error, slope, share, ax, fx, kcc, det_last, det_target, i_prev, vsg;
+        real target, error, slope, share, ax, fx, kcc, det_last, det_target, i_prev, vsg, i_drain;
 
         // soft-start, the loop follows the lower of the ramp and vref
         if (en)
@@ -198,8 +202,14 @@ module ldo_model #(
         // pass device and output network
         vsg = vdd - gate;
         i_pass = (en && vsg > 0.0) ? ekv(vsg) : 0.0;
+        // output sink, off inside its window, so only the load drains a smaller overshoot
+        i_drain = 0.0;
+        if (en && vout > 2.0 * vref + v_sink)
+            i_drain = vout > 2.0 * vref + v_sink + span_sink ? i_sink
+                      : i_sink * (vout - 2.0 * vref - v_sink) / span_sink;
+
         i_prev = i_cap;
-        i_cap = i_pass - iload - v_cap / r_divider - (en ? 0.0 : v_cap / r_pull);
+        i_cap = i_pass - iload - v_cap / r_divider - i_drain - (en ? 0.0 : v_cap / r_pull);
         v_cap = v_cap + dt * i_cap / c_out;
         if (v_cap < 0.0)
             v_cap = 0.0;
