@@ -105,7 +105,7 @@ core).
 Electrical characteristics
 --------------------------
 
-The table below is generated from the figures of the CI run of commit d6de0da (``bash
+The table below is generated from the figures of the CI run of commit 428310c (``bash
 .ci/run`` on a clean clone with an empty HOME). Min and max are taken over
 the five corners of the specification: tt (3.3 V, 27 C), ss at -40 and 125 C with 3.0 V,
 and ff at -40 and 125 C with 3.6 V, each with the kit's resistor and capacitor corners.
@@ -122,10 +122,10 @@ Some rows are not met yet, and signoff/pending lists each with its figure:
 
 - After a light-load edge the output returns to its level through the load alone, so
   the slope of some windows is above 0.1 mV per 100 us (settled_dc 250 us after the
-  5 mA to 50 uA release, settled_step_hi before the high range step at ss_hot,
-  settled_iq in the high range window at tt), although the level is within 0.5 mV of
-  1.2 V there and holds within 1.1997 to 1.2004 V 2 ms later.
-- After the 50 to 0.5 mA release the output sags below its level by up to 1.07 times
+  5 mA to 50 uA release and on the first 50 uA point after start-up, settled_step_hi
+  before the high range step at ss_hot), although the level is within 0.5 mV of 1.2 V
+  there and holds within 1.1997 to 1.2000 V 2 ms later.
+- After the 50 to 0.5 mA release the output sags below its level by up to 1.05 times
   its overshoot at ff_cold (ring_hi), the amplifier's windup while the overshoot
   discharges.
 - The loop's phase margin with the load tracking held at its old value for the first
@@ -224,7 +224,7 @@ the order and spacing of every leg, range_done and ready, the synchroniser laten
 the model's output through every range change.
 
 The flow (scripts/flow.tcl) synthesises 127 cells, 29 of them flops, and places and routes
-them in a 140 um square die with a 100 um core. In the CI run of commit d6de0da it meets
+them in a 140 um square die with a 100 um core. In the CI run of commit 428310c it meets
 setup with 79.1 ns of slack at the slow corner and hold with 0.12 ns at the fast corner,
 with the 5 % derate, and detailed routing leaves no violation.
 
@@ -258,10 +258,12 @@ lag (tau_pull), up to slew_det. The soft-start ramp rises at ramp_rate from enab
 loop follows the lower of the ramp and vref, and the detector is held until the ramp
 reaches ramp_release, as the cell's blanking holds it. The pass current is an EKV curve
 of the gate (is_pass, vt_pass, slope_pass), so its transconductance follows the load,
-and what is left over charges 1 uF through its ESR. ax, fx and kcc are fitted at 50 uA
-and at full load in each range (50 mA high, 5 mA low) and interpolated in the log of the
-pass current between. The model reports its quiescent current (iq_hi, iq_lo) at every
-range change.
+and what is left over charges 1 uF through its ESR. The output sink takes 2 mA (i_sink)
+once vout is 8 mV (span_sink) past its trip 40 mV above its level (v_sink), as a DC
+sweep of ldo_sink at tt gives, and nothing inside that window. ax, fx and kcc are fitted
+at 50 uA and at full load in each range (50 mA high, 5 mA low) and interpolated in the
+log of the pass current between. The model reports its quiescent current (iq_hi, iq_lo)
+at every range change.
 
 The parameters come from the model bench (benches/model.tcl, bench model of
 signoff/ldo.toml), which runs at each corner on the extracted core: the loop gain,
@@ -282,26 +284,30 @@ values override the model's defaults, which are the tt fit::
     ldo_model #(.ax_hi_full(1280.7), .fx_hi_full(1778.3), ...) regulator (...);
 
 The model's undershoot against the transistors on the high range step, from the model
-bench in the CI run of commit d6de0da (model against the extracted core):
+bench in the CI run of commit 428310c (model against the extracted core):
 
 =========  ================  =====================  ==========
 Corner     Model, mV         Transistors, mV        Error
 =========  ================  =====================  ==========
-tt         22.47 / 20.97     24.08 / 22.77          7.9 %
-ss_cold    19.42 / 17.96     20.50 / 19.22          6.5 %
-ss_hot     28.55 / 26.96     30.85 / 29.44          8.4 %
-ff_cold    20.09 / 18.79     20.29 / 19.09          1.5 %
-ff_hot     30.22 / 28.77     31.10 / 29.79          3.4 %
+tt         22.51 / 21.00     24.09 / 22.78          7.8 %
+ss_cold    19.32 / 17.89     20.54 / 19.25          7.0 %
+ss_hot     28.99 / 27.38     30.77 / 29.36          6.8 %
+ff_cold    20.10 / 18.84     20.37 / 19.17          1.7 %
+ff_hot     29.16 / 27.64     31.10 / 29.79          7.2 %
 =========  ================  =====================  ==========
 
 The two figures of each cell are at 5 and 50 mOhm of ESR, and the error is the worse of
 the two. On 200 load steps of seeded random size and spacing in each range (``make
-model-train``, seed 7, on commit b0809e6) its worst deviation from 1.2 V is 22.67 mV in
+model-train``, seed 7, on commit 428310c) its worst deviation from 1.2 V is 22.67 mV in
 the high range (a step from 0.09 to 47.3 mA) and 5.29 mV in the low range, and on 20
 range changes under random loads up to 5 mA (``make model-range``, seed 11) it is
-3.91 mV. These are model figures at tt.
-The model knows no mismatch, and at 50 uA it is only as good as its fit there. A rerun
-gives the same figures.
+3.82 mV. These are model figures at tt. A rerun gives the same figures.
+
+The model knows no mismatch, and at 50 uA it is only as good as its fit there. Its
+start-up is not fitted. With the ff_cold fit it overshoots to 1.348 V 33 us after enable,
+where the transistors peak at 1.2033 V, and its output sink brings it within 2 mV of its
+level about 200 us after enable, so a run on the model must not read the output before
+then.
 
 Integration notes
 -----------------

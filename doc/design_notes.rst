@@ -1613,3 +1613,8 @@ at 50 uA, against 0.549), since the soft start now ends about 60 us sooner. The 
 50 uA point of dc drifts more at ss_hot (1.19 mV per 100 us at 3.0 V, against 0.80),
 and settled_step_hi reads 0.262 at ss_hot (0.195 before); both stay listed with
 settled_dc and ring_hi.
+
+The CI run of commit 428310c on a clean clone with an empty HOME was green in 1309 s
+after the install (ldo 1301 s, review 1253 s). Every figure of ldo and review is that of
+the run of 0f40462 but for the two model rows (1.7 to 7.8 %, at most 29.2 mV on the
+model), and every failed row is listed in signoff/pending.

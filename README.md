@@ -102,65 +102,69 @@ Every transistor figure below is from the extracted core: Magic's netlist of the
 ldo_core (layout/core.py) with the schematics of ldo_pass (with its wiring estimate),
 ldo_fb, ldo_sink and ldo_ls, over the five corners of the specification (tt; ss at -40
 and 125 C and 3.0 V; ff at -40 and 125 C and 3.6 V). They come from `bash .ci/run` on a
-clean clone of commit d6de0da with an empty HOME (its ldo figures equal those of
-the run of commit 7d5bddf byte for byte). signoff's own table calls these rows
+clean clone of commit 428310c with an empty HOME. signoff's own table calls these rows
 "on the schematic", because the four blocks around the core have no layout. The
 datasheet (doc/datasheet.rst) gives min, typ and max of every row from the same run.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
 | High range undershoot, 0.5 to 50 mA | 40 mV | 22.8 to 24.1 mV | 31.1 mV | ff_hot, 5 mOhm | met |
-| High range overshoot | 40 mV | 11.9 to 12.4 mV | 15.8 mV | ff_hot, 5 mOhm | met |
+| High range overshoot | 40 mV | 11.9 to 12.4 mV | 15.7 mV | ff_hot, 5 mOhm | met |
 | Low range undershoot, 50 uA to 5 mA | 30 mV | 9.6 mV | 12.2 mV | ff_hot, 5 mOhm | met |
 | Low range overshoot | 30 mV | 5.3 mV | 7.1 mV | ss_hot, 5 mOhm | met |
 | High range phase margin | 45 deg | 54.3 deg | 48.8 deg | ff_hot, 50 uA, 5 mOhm | met |
 | Low range phase margin | 45 deg | 59.7 deg | 53.2 deg | ff_hot, 50 uA, 5 mOhm | met |
 | Buffer local loop phase margin | 45 deg | 71.1 deg | 69.5 deg | ff_cold, 50 mA | met |
-| Supply rejection, 100 kHz, 50 mA | 26 dB | 42.7 dB | 40.9 dB | ff_hot | met |
-| High range quiescent current | 200 uA | 46.4 uA | | tt | met |
+| Supply rejection, 100 kHz, 50 mA | 26 dB | 42.9 dB | 41.0 dB | ff_hot | met |
+| High range quiescent current | 200 uA | 46.8 uA | | tt | met |
 | Low range quiescent current | 40 uA | 34.6 uA | | tt | met |
-| Static output, line, load, corners | 1.2 V, 2 % | 1.1992 to 1.2000 V | 1.1985 V | ss_hot, 3.0 V | met |
-| Static output, 30 mismatch samples | 1.2 V, 2 % | 1.1914 to 1.2069 V | none outside | tt | met |
-| Regulates after power-up, 5 mA, with ldo_ctrl | 1.2 V, 2 % | 1.1999 V | 1.1998 V | ff_hot | met |
-| Model undershoot against the transistors | 20 % | 7.9 % | 8.4 % | ss_hot | met (model) |
+| Static output, line, load, corners | 1.2 V, 2 % | 1.1992 to 1.2001 V | 1.1991 V | ss_hot, 3.6 V | met |
+| Static output, 30 mismatch samples | 1.2 V, 2 % | 1.1911 to 1.2075 V | none outside | tt | met |
+| Regulates at 5 mA after power-up and a 50 mA step, with ldo_ctrl | 1.2 V, 2 % | 1.2000 V | 1.1999 V | ff_hot | met |
+| Model undershoot against the transistors | 20 % | 7.8 % | 7.8 % | tt | met (model) |
 | Logic testbench, failed checks | 0 | 0 | | Icarus | met |
 | Outputs unknown after reset | 0 | 0 | | Icarus | met |
 | Setup slack, slow and fast, 5 % derate | 0 ns | | 79.1 ns | slow | met (flow) |
 | Hold slack, slow and fast, 5 % derate | 0 ns | | 0.12 ns | fast | met (flow) |
 | Violations after detailed routing | 0 | 0 | | | met (flow) |
-| Range change under 5 mA, with ldo_ctrl (stretch) | 30 mV | | 3.36 mV | ff_hot | met |
+| Range change under 5 mA, with ldo_ctrl (stretch) | 30 mV | 2.6 mV | 3.36 mV | ff_hot | met |
 
 The step figures are the worst deviation either way after each edge, from the level
 settled before it, and every static, step and quiescent window prints the slope of vout.
 The project's own rows beside them: the loop gain at 50 uA is 98.1 dB at worst in the
 high range and 95.6 dB in the low range (60 dB), and the swing after the first peak of a
-low range edge is at most 0.06 of it. Four are missed and listed. After the 50 to 0.5 mA
-release the output sags below its level by up to 1.07 times its overshoot (ff_cold),
-which is the integrator's windup while 0.5 mA discharges the overshoot (ring_hi). The
-slopes stay under 0.1 mV per 100 us except where the output is still returning from a
-light-load edge: up to 2.21 on the low range 50 uA point 250 us after the 5 mA release
-(ff_hot, 3.0 V), 0.19 before the high range step at ss_hot and 0.55 in the high range
-quiescent window at tt. 2 ms after the release the output holds 1.1997 to 1.2004 V at
-every corner (hold_lo, below). Outside CI, `make mc200` ran dc at tt over 200 mismatch
-samples on the extracted core (commit 1804cea, whose cells differ from d6de0da only by
-2 pF on the current limit's node): none of the 1000 static values falls outside, 1.1882
-to 1.2099 V, with 2.2 to 3.9 mV of output sigma at the five points against the 4.5 mV
-target. `make crossings` on the same cells met every row at all ten crossings (design notes,
-Crossings).
+low range edge is at most 0.06 of it. With ldo_ctrl in the loop (func), ready comes 36.0
+to 48.2 us after the detector's release, the output is at 1.1992 to 1.2004 V as it rises
+with the soft-start ramp at 1.58 V or more, and a 0.5 to 50 mA step at the first clock
+edge with range_done high dips 19.9 to 29.9 mV (ff_hot). Three rows are missed and
+listed. After the 50 to 0.5 mA release the output sags below its level by up to 1.05
+times its overshoot (ff_cold), which is the integrator's windup while 0.5 mA discharges
+the overshoot (ring_hi). The slopes stay under 0.1 mV per 100 us except where the output
+is still returning from a light-load edge: up to 2.21 on the low range 50 uA point 250 us
+after the 5 mA release (ff_hot, 3.0 V), 1.19 on the first 50 uA point after start-up
+(ss_hot, 3.0 V) and 0.26 before the high range step at ss_hot. 2 ms after the release
+the output holds 1.1997 to 1.2000 V at every corner (hold_lo, below). Outside CI, `make
+mc200` ran dc at tt over 200 mismatch samples on the extracted core (commit 1804cea,
+whose cells differ from those of this run by 2 pF on the current limit's node, and in
+ldo_sink by the soft-start ramp's source and the bias diode beside it): none of the 1000 static values falls outside,
+1.1882 to 1.2099 V, with 2.2 to 3.9 mV of output sigma at the five points against the
+4.5 mV target. `make crossings` on the cells of 1804cea met every row at all ten
+crossings, and func, detector and short, rerun there on the cells of this run, meet
+every row too (design notes, Crossings and Start-up against the controller).
 
 The design review's cases in signoff/review.toml, from the same run: the detector's x
-rises at least 288 mV (ss_hot), the restart and vcore-return peaks stay at 1.2011 V, the
-output is within 2.42 mV of its level 200 us after start-up, 0.032 mV after the high
-range release and 1.82 mV after the low range release, it holds 1.1997 V at worst 2 ms
-after the low range release at 50 uA (hold_lo), the inrush is at most 135.2 mA and a
-short draws 81.7 to 102.4 mA. The output sink's current at the settled 50 uA point, read
-from the regulator's own sink over 30 samples at ss_cold and ff_cold, is at most
-0.094 pA. Two rows
-are missed and listed: the phase margin with the tail's tracking held at its 0.5 mA value
-under 50 mA (18.8 degrees at ss_hot) and with every tracking node held at its 50 mA value
-under 0.5 mA (40.0 degrees at ff_cold). The SOA count (stretch) reads converged states at
-every corner: no device is above 3.3 V at tt or the ss corners, and 117 and 141 devices see
-up to the 3.6 V rail at ff_cold and ff_hot. The datasheet lists each with its voltage.
+rises at least 916 mV (ss_hot), the restart peak stays at 1.2113 V and the vcore-return
+peak at 1.2045 V, the output is within 1.48 mV of its level 200 us after start-up,
+0.031 mV after the high range release and 2.14 mV after the low range release, it holds
+1.1997 V at worst 2 ms after the low range release at 50 uA (hold_lo), the inrush is at
+most 140.9 mA and a short draws 85.0 to 102.5 mA. The output sink's current at the
+settled 50 uA point, read from the regulator's own sink over 30 samples at ss_cold and
+ff_cold, is at most 0.094 pA. Two rows are missed and listed: the phase margin with the
+tail's tracking held at its 0.5 mA value under 50 mA (18.8 degrees at ss_hot) and with
+every tracking node held at its 50 mA value under 0.5 mA (40.0 degrees at ff_cold). The
+SOA count (stretch) reads converged states at every corner: no device is above 3.3 V at
+tt or the ss corners, and 116 and 141 devices see up to the 3.6 V rail at ff_cold and
+ff_hot. The datasheet lists each with its voltage.
 
 The drawn core alone (signoff/core.toml, same run) is clean in DRC and LVS, and its gain
 from fb to the pass gate is 85.8 dB at worst (tt), up to 95.8 dB, against 60 dB.
@@ -208,16 +212,14 @@ make test        # the measurement tests, as CI runs them
 `bash .ci/run` installs the packages, runs `make test`, draws the core (`make core`),
 compiles ldo_ctrl for d_cosim (`make ctrl`), runs `signoff run` on every configuration in
 signoff/ (ldo and review side by side, the short ones beside them) and prints
-signoff/pending. On a fresh clone of commit d6de0da with HOME=$(mktemp -d), on 8 cores,
-it took 1965 s after the package install, over the 1800 s aim by 9 %: ldo took 1954 s
-with six runs at a time and review 1940 s with three. The run of commit 7d5bddf took
-1864 s; commit 70f7080, before the new benches (hold_lo, the sink read from the
-regulator itself at a 1 us step limit), took 1676 s, and run-to-run variation was about
-10 % then. The controller's clock is the largest single cost. Every 10 MHz period costs
-ngspice about 25 time points of the whole circuit, so func and range take about 330 and
-290 s a corner, although the clock runs only in bursts around the controller's changes
-(design notes, Range controller). The model bench takes about 210 to 330 s a corner and
-the flow 117 s. Every run ended with SIGNOFF PASS for core, core_rules (our own LU.b and
+signoff/pending. On a fresh clone of commit 428310c with HOME=$(mktemp -d), on 8 cores,
+it took 1309 s after the package install: ldo took 1301 s with six runs at a time and
+review 1253 s with three. The run of commit 0f40462 before it took 1389 s, and earlier
+landings recorded 1676 to 1965 s, so run-to-run variation is large. The controller's
+clock is the largest single cost. Every 10 MHz period costs ngspice about 25 time points
+of the whole circuit, so func and range take about 220 and 200 s a corner, although the
+clock runs only in bursts around the controller's changes (design notes, Range
+controller). The model bench takes about 120 to 160 s a corner and the flow about 100 s. Every run ended with SIGNOFF PASS for core, core_rules (our own LU.b and
 wide-metal spacing count on the drawn core, 0) and ls_cross, and SIGNOFF OPEN for ldo and review, with every failed row on the pending list.
 
 The other targets run outside CI:
@@ -255,13 +257,13 @@ JOBS sets how many ngspice runs go in parallel, one thread each.
 
 ## Open items
 
-Everything in signoff/pending: the static output over mismatch and the offset budget's
-4.5 mV target, the output sink's settled current on the sample with the largest offset,
-the settled slopes of dc and tran_lo and the recovery after the low range release at
-ff_hot, and the held-tracking rows (the step up with the tail and sinks lagging, and the
-first microseconds after a release). Outside the pending list, and judged by no row yet:
-the current limit rings at about 500 kHz into a short at ff_hot (design notes, CI time),
-for a few hundred microseconds after en falls the detector's input node pulls two core
-devices to 3.76 V (design notes, Devices beyond the voltage ratings), and 144 devices see
-the 3.6 V rail beyond the kit's 3.3 V maximum at the ff corners, which needs the
-foundry's rating or a change of design (datasheet).
+Everything in signoff/pending: the settled slopes of dc at its 50 uA points and of the
+window before the high range step at ss_hot, the swing after the high range release
+(ring_hi), and the held-tracking rows (the step up with the tail and sinks lagging, and
+the first microseconds after a release). Outside the pending list, and judged by no row
+yet: a step to 50 mA from a settled 50 uA undershoots more than 40 mV at the hot corners
+(datasheet, Operating conditions), the current limit rings at about 500 kHz into a short
+at ff_hot (design notes, CI time), for a few hundred microseconds after en falls the
+detector's input node pulls two core devices to 3.76 V (design notes, Devices beyond the
+voltage ratings), and 141 devices see the 3.6 V rail beyond the kit's 3.3 V maximum at
+the ff corners, which needs the foundry's rating or a change of design (datasheet).
