@@ -26,8 +26,8 @@ XMsink vout trip vss vss sg13_hv_nmos w=40u l=0.5u ng=4
 * soft-start ramp, 63 nA into 3.3 pF, vref about 35 us after enable
 * Four of the diode's fingers in series give a sixteenth of its current to within 0.2 %
 * at every corner, so only the cmim's spread moves the ramp. The ramp must pass the
-* detector's release (0.9 to 1.05 V) well before the controller's ready at 100 us, and a
-* single 0.5u/20u device spread by 15 % over the corners.
+* detector's release (0.92 to 1.07 V at the corners) well before the controller's ready at
+* 100 us, and a single 0.5u/20u device spread by 15 % over the corners.
 XMramp1 ramp1 pbias vdd vdd sg13_hv_pmos w=2u l=8u ng=1
 XMramp2 ramp2 pbias ramp1 vdd sg13_hv_pmos w=2u l=8u ng=1
 XMramp3 ramp3 pbias ramp2 vdd sg13_hv_pmos w=2u l=8u ng=1

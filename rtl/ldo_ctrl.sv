@@ -7,7 +7,7 @@
 // that the high range is complete and falls in the cycle a change down starts.
 module ldo_ctrl #(
     parameter int GAP_CYCLES   = 10,    // 1 us at 10 MHz
-    parameter int START_CYCLES = 1000   // 100 us, past the detector's release at 64 us
+    parameter int START_CYCLES = 1000   // 100 us, past the detector's release (64 us at the corners)
 ) (
     input  logic       clk,
     input  logic       rst_n,
