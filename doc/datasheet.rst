@@ -304,10 +304,11 @@ range changes under random loads up to 5 mA (``make model-range``, seed 11) it i
 3.82 mV. These are model figures at tt. A rerun gives the same figures.
 
 The model knows no mismatch, and at 50 uA it is only as good as its fit there. Its
-start-up is not fitted. With the ff_cold fit it overshoots to 1.348 V 33 us after enable,
-where the transistors peak at 1.2033 V, and its output sink brings it within 2 mV of its
-level about 200 us after enable, so a run on the model must not read the output before
-then.
+start-up is not fitted. With the ff_cold fit of the CI run of commit 428310c, run in
+Icarus outside CI, it overshoots to 1.348 V 33 us after enable, where the transistors
+peak at 1.2033 V (recover_start in the same CI run, extracted core), and its output sink
+brings it within 2 mV of its level about 200 us after enable, so a run on the model must
+not read the output before then.
 
 Integration notes
 -----------------

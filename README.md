@@ -93,7 +93,8 @@ ramp and vref set the loop, so the output follows the ramp to 1.2 V in about 40 
 instead of overshooting. The detector's feedback capacitor is shorted until the ramp
 passes an inverter's threshold near 1 V, because the ramp's rise through Cf would
 otherwise drive the stage to its rail and leave the capacitor charged. That happens 52
-to 64 us after enable, well before ldo_ctrl asserts ready at 100 us. ibias is bypassed
+to 64 us after enable (func at the five corners on the cells of commit b0809e6,
+extracted core), well before ldo_ctrl asserts ready at 100 us. ibias is bypassed
 by a 2.4 pF cmim behind 10 kOhm so that a range change does not kick the detector.
 
 ## Results
