@@ -215,7 +215,8 @@ compiles ldo_ctrl for d_cosim (`make ctrl`), runs `signoff run` on every configu
 signoff/ (ldo and review side by side, the short ones beside them) and prints
 signoff/pending. On a fresh clone of commit 428310c with HOME=$(mktemp -d), on 8 cores,
 it took 1309 s after the package install: ldo took 1301 s with six runs at a time and
-review 1253 s with three. The run of commit 0f40462 before it took 1389 s, and earlier
+review 1253 s with three. A run of commit 63b56c8, which changes only comments, took
+1350 s with the same values.csv files. The run of commit 0f40462 took 1389 s, and earlier
 landings recorded 1676 to 1965 s, so run-to-run variation is large. The controller's
 clock is the largest single cost. Every 10 MHz period costs ngspice about 25 time points
 of the whole circuit, so func and range take about 220 and 200 s a corner, although the
